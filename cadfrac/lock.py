@@ -1,0 +1,173 @@
+"""Lock of the whole transistor loop, judged from its waveforms.
+
+    python3 -m cadfrac.lock loop.txt --vdd 1.8 --nint 12 --frac 24248
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from cadfrac.edges import WaveformError, edges, logic_levels, read_wrdata
+
+COLUMNS = ("ref_dtc", "fb", "mmd_clk", "clk_logic", "p0", "p1", "p2", "p3", "ext", "vctrl")
+CYCLES = 40
+LIMIT_PS = 150.0
+ACCUMULATOR_BITS = 16
+
+
+class LockError(WaveformError):
+    pass
+
+
+def word_ratio(p0, p1, p2, p3, ext):
+    """Division ratio of an MMD word (bits as 0 or 1, scalars or arrays)."""
+    p0, p1, p2, p3, ext = (np.asarray(bit, int) for bit in (p0, p1, p2, p3, ext))
+    return np.where(ext == 1, 8 + 4 * p2 + 2 * p1 + p0, 16 + 8 * p3 + 4 * p2 + 2 * p1 + p0)
+
+
+def divisions(fb, clock):
+    """Clock rising edges in each interval (fb[k], fb[k + 1]]."""
+    counted = np.searchsorted(np.asarray(clock, float), np.asarray(fb, float), side="right")
+    return np.diff(counted)
+
+
+def expected_ratios(time, pins, at, threshold):
+    """Ratio of the word on the MMD's pins at each time in at (its fb rising edges)."""
+    bits = [logic_levels(time, pins[name], at, threshold) for name in ("p0", "p1", "p2", "p3", "ext")]
+    return word_ratio(*bits)
+
+
+def accumulator_mismatches(ratios, nint, frac):
+    """For every starting residue, the ratios that a first-order accumulator would not have made."""
+    size = 1 << ACCUMULATOR_BITS
+    residue = np.arange(size, dtype=np.int64)
+    mismatches = np.zeros(size, dtype=np.int64)
+    for ratio in np.asarray(ratios, int):
+        total = residue + frac
+        mismatches += (nint + (total >> ACCUMULATOR_BITS)) != ratio
+        residue = total & (size - 1)
+    return mismatches
+
+
+def nearest_edges(ref, fb):
+    """Nearest fb edge to each ref edge, as (fb - ref in seconds, index into fb); NaN and -1 with no fb edge."""
+    ref, fb = np.asarray(ref, float), np.asarray(fb, float)
+    if fb.size == 0:
+        return np.full(ref.shape, np.nan), np.full(ref.shape, -1)
+    after = np.searchsorted(fb, ref)
+    later = np.minimum(after, fb.size - 1)
+    earlier = np.maximum(after - 1, 0)
+    index = np.where(np.abs(fb[later] - ref) < np.abs(fb[earlier] - ref), later, earlier)
+    return fb[index] - ref, index
+
+
+def _matched(ref, fb, period):
+    offsets, index = nearest_edges(ref, fb)
+    lost = ~(np.abs(offsets) <= period / 2)
+    if np.any(lost):
+        times = ", ".join(f"{time * 1e9:.3f}" for time in np.asarray(ref)[lost][:5])
+        raise LockError(f"no fb edge within half a reference period of ref_dtc at {times} ns")
+    return offsets, index
+
+
+def phase_errors(ref, fb, period):
+    """fb minus ref at each ref edge in ps (fb late is positive); raises where an fb edge is missing."""
+    offsets, _ = _matched(ref, fb, period)
+    return offsets * 1e12
+
+
+def judge(ref, fb, clock, ratios, nint, frac, end, cycles=CYCLES, limit_ps=LIMIT_PS):
+    """Lock figures over the last few reference cycles (cycles) of a run that ends at end.
+
+    ratios holds the registered word's ratio at each fb edge. The cycles + 1 reference edges that bound the window
+    are judged, and a ref edge in the last half period is left out because its fb edge may fall after the run.
+    """
+    ref, fb, clock = (np.asarray(train, float) for train in (ref, fb, clock))
+    ratios = np.asarray(ratios, int)
+    if ratios.shape != fb.shape:
+        raise LockError("one ratio is needed for every fb edge")
+    if ref.size < 2:
+        raise LockError("fewer than two ref_dtc edges")
+
+    # judged window
+    period = np.median(np.diff(ref))
+    counted = ref[ref + period / 2 <= end]
+    if counted.size < cycles + 1:
+        raise LockError(f"only {max(counted.size - 1, 0)} reference cycles to judge, {cycles} are needed")
+    window = counted[-(cycles + 1):]
+    steps = np.diff(window)
+    if np.any((steps < period / 2) | (steps > 1.5 * period)):
+        raise LockError("ref_dtc edges are missing or doubled in the judged window")
+
+    # phase error at every bounding edge
+    offsets, index = _matched(window, fb, period)
+    errors = offsets * 1e12
+
+    # divisions against the registered words
+    counts = divisions(fb[index], clock)
+    words = ratios[index[:-1]]
+    paired = np.diff(index) == 1
+    division_errors = int(np.sum(~paired | (counts != words)))
+    sequence_errors = int(accumulator_mismatches(words, nint, frac).min())
+
+    worst = errors[np.argmax(np.abs(errors))]
+    locked = division_errors == 0 and sequence_errors == 0 and bool(np.all(np.abs(errors) <= limit_ps))
+    return {
+        "locked": int(locked),
+        "phase_error_pp_ps": float(errors.max() - errors.min()),
+        "phase_error_mean_ps": float(errors.mean()),
+        "phase_error_worst_ps": float(worst),
+        "division_errors": division_errors,
+        "sequence_errors": sequence_errors,
+        "cycles": cycles,
+    }
+
+
+def read_loop(path):
+    """Waveforms of a loop run, with every column that the lock measurement reads."""
+    try:
+        waves = read_wrdata(path)
+    except WaveformError as error:
+        raise LockError(error) from None
+    missing = [name for name in COLUMNS if name not in waves]
+    if missing:
+        raise LockError(f"{path}: no column {', '.join(missing)}")
+    return waves
+
+
+def measure(path, vdd, nint, frac):
+    """Lock figures of a loop run's wrdata file."""
+    if not 12 <= nint <= 16 or not 0 <= frac < 1 << ACCUMULATOR_BITS or (nint == 16 and frac):
+        raise LockError(f"channel {nint} + {frac}/65536 is outside the loop's range")
+    if not vdd > 0:
+        raise LockError(f"vdd must be positive, not {vdd}")
+
+    waves = read_loop(path)
+    level = vdd / 2
+    ref = edges(waves, "ref_dtc", level)
+    fb = edges(waves, "fb", level)
+    clock = edges(waves, "mmd_clk", level)
+    ratios = expected_ratios(waves["time"], waves, fb, level)
+    return judge(ref, fb, clock, ratios, nint, frac, waves["time"][-1])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cadfrac.lock")
+    parser.add_argument("waveforms", help="loop.txt written by the loop bench")
+    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--nint", type=int, required=True)
+    parser.add_argument("--frac", type=int, required=True)
+    options = parser.parse_args(arguments)
+    try:
+        figures = measure(options.waveforms, options.vdd, options.nint, options.frac)
+    except LockError as error:
+        print(f"lock: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
