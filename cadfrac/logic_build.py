@@ -1,0 +1,63 @@
+"""Compile the logic and its co-simulation wrapper into DIR/logic.vvp for d_cosim."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PRESETS = ("nint", "frac", "band", "cptrim", "dtcspan", "g", "vtap")
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "cosim_top.sv"]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing or len(files) < 2:
+        raise BuildError(f"logic sources missing: {missing or 'rtl/*.sv'}")
+    return files
+
+
+def build(out, nint, frac, band=0, cptrim=8, dtcspan=0, g=0, vtap=0):
+    """Run iverilog and return the path of the compiled logic."""
+    values = dict(nint=nint, frac=frac, band=band, cptrim=cptrim, dtcspan=dtcspan, g=g, vtap=vtap)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    # ngspice lowers the case of sim_args, so the file name stays lower case
+    target = out / "logic.vvp"
+    if target.exists():
+        target.unlink()
+    command = ["iverilog", "-g2012", "-s", "cosim_top", "-o", str(target)]
+    command += [f"-Pcosim_top.{name.upper()}={int(value)}" for name, value in values.items()]
+    command += [str(path) for path in sources()]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not target.is_file():
+        raise BuildError(f"iverilog failed ({result.returncode}):\n{result.stdout}{result.stderr}")
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--nint", type=int, required=True)
+    parser.add_argument("--frac", type=int, required=True)
+    parser.add_argument("--band", type=int, default=0)
+    parser.add_argument("--cptrim", type=int, default=8)
+    parser.add_argument("--dtcspan", type=int, default=0)
+    parser.add_argument("--g", type=int, default=0, help="DTC gain, 8 integer and 6 fraction bits")
+    parser.add_argument("--vtap", type=int, default=0)
+    args = parser.parse_args(argv)
+    try:
+        target = build(args.out, **{name: getattr(args, name) for name in PRESETS})
+    except BuildError as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(target)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

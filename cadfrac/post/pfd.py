@@ -1,0 +1,53 @@
+"""Figures of the pfd testbench, from the waveforms it wrote in $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cadfrac.edges import WaveformError, read_wrdata
+from cadfrac.measure_pfd import (MeasureError, arbiter_offset, cycles, dead_zone, power, trials,
+                                 window_edges)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    waveforms = read_wrdata(Path(folder) / "pfd.txt")
+    records, vdd = cycles(waveforms)
+    sweep = trials(records)
+    if len(sweep) < 20:
+        raise MeasureError(f"only {len(sweep)} sweep trials in the waveforms")
+    deltas = np.array([record.delta for record in sweep]) * 1e12
+    offset = arbiter_offset(deltas, [record.early for record in sweep])
+    ref_first, fb_first = window_edges(deltas, [record.inwin for record in sweep])
+    zone = dead_zone(deltas * 1e-12, [record.up_peak for record in sweep],
+                     [record.dn_peak for record in sweep], vdd) * 1e12
+
+    stopped = [record for record in records if record.enabled and record.delta is None]
+    standby = [record for record in records if not record.enabled]
+    if not stopped:
+        raise MeasureError("no cycle with fb stopped")
+    if not standby:
+        raise MeasureError("no cycle with en low")
+    standby_errors = sum(record.inwin or record.up_peak > vdd / 2 or record.dn_peak > vdd / 2
+                         for record in standby)
+
+    print(f"arbiter_offset_ps = {abs(offset):.2f}")
+    print(f"arbiter_offset_signed_ps = {offset:.2f}")
+    print(f"window_ps = {ref_first:.1f}")
+    print(f"window_ps = {fb_first:.1f}")
+    print(f"dead_zone_ps = {zone:.1f}")
+    print(f"stopped_fb_inwin_errors = {sum(record.inwin for record in stopped)}")
+    print(f"standby_errors = {standby_errors}")
+    print(f"power_mw = {power(waveforms, records, vdd) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, WaveformError, OSError) as error:
+        print(f"pfd: {error}", file=sys.stderr)
+        sys.exit(1)

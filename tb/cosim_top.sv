@@ -1,0 +1,79 @@
+// Logic as seen from ngspice: preset codes written through APB after reset, then enabled
+
+`timescale 1ns/1ps
+
+module cosim_top #(
+    parameter int NINT    = 12,
+    parameter int FRAC    = 0,
+    parameter int BAND    = 0,
+    parameter int CPTRIM  = 8,
+    parameter int DTCSPAN = 0,
+    parameter int G       = 0,
+    parameter int VTAP    = 0
+) (
+    input  logic       clk_logic,
+    input  logic       early,
+    input  logic       inwin,
+    input  logic       div_toggle,
+    output logic [3:0] p,
+    output logic       ext,
+    output logic [7:0] code,
+    output logic [2:0] span,
+    output logic [2:0] band,
+    output logic [3:0] trim,
+    output logic       cp_en,
+    output logic       preset,
+    output logic       ladder_en,
+    output logic [4:0] vtap,
+    output logic       vco_en,
+    output logic       div_en,
+    output logic       pfd_en
+);
+
+    logic        rst_n = 1'b0;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [5:0]  paddr = '0;
+    logic [15:0] pwdata = '0;
+    logic [15:0] prdata;
+    logic        pready, pslverr;
+
+    cadfrac_logic dut (
+        .clk_logic, .rst_n,
+        .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .early, .inwin, .div_toggle,
+        .p, .ext, .code, .span, .band, .trim, .cp_en, .preset, .ladder_en, .vtap,
+        .vco_en, .div_en, .pfd_en
+    );
+
+    task automatic write_register(input logic [3:0] word, input logic [15:0] value);
+        psel    <= 1'b1;
+        penable <= 1'b0;
+        pwrite  <= 1'b1;
+        paddr   <= {word, 2'b00};
+        pwdata  <= value;
+        @(posedge clk_logic);
+        penable <= 1'b1;
+        @(posedge clk_logic);
+        psel    <= 1'b0;
+        penable <= 1'b0;
+    endtask
+
+    // The tap and manual mode go first, so the preset settles while the rest is written.
+    initial begin
+        repeat (3) @(posedge clk_logic);
+        rst_n <= 1'b1;
+        @(posedge clk_logic);
+        write_register(4'd6, 16'(VTAP));
+        write_register(4'd0, {12'd0, 1'b1, FRAC != 0, 1'b0, 1'b0});
+        write_register(4'd1, 16'(NINT));
+        write_register(4'd2, 16'(FRAC));
+        write_register(4'd3, 16'(BAND));
+        write_register(4'd4, 16'(CPTRIM));
+        write_register(4'd5, 16'(DTCSPAN));
+        write_register(4'd7, 16'(G));
+        write_register(4'd0, {12'd0, 1'b1, FRAC != 0, 1'b0, 1'b1});
+    end
+
+endmodule

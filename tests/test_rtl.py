@@ -1,0 +1,133 @@
+"""Accumulator, DTC code pairing and register checks of the RTL in Icarus."""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not installed")
+
+BENCH = r"""
+`timescale 1ns/1ps
+module bench;
+    logic clk = 0, rst_n = 0, psel = 0, penable = 0, pwrite = 0;
+    logic [5:0] paddr = 0;
+    logic [15:0] pwdata = 0, prdata;
+    logic pready, pslverr;
+    logic [3:0] p, trim;
+    logic ext, cp_en, preset, ladder_en, vco_en, div_en, pfd_en;
+    logic [7:0] code;
+    logic [2:0] span, band;
+    logic [4:0] vtap;
+
+    cadfrac_logic dut (.clk_logic(clk), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
+        .pready, .pslverr, .early(1'b0), .inwin(1'b0), .div_toggle(1'b0), .p, .ext, .code, .span,
+        .band, .trim, .cp_en, .preset, .ladder_en, .vtap, .vco_en, .div_en, .pfd_en);
+
+    always #10 clk = !clk;
+
+    task automatic write(input int word, input int value);
+        @(posedge clk);
+        psel <= 1; pwrite <= 1; penable <= 0; paddr <= 6'(word * 4); pwdata <= 16'(value);
+        @(posedge clk);
+        penable <= 1;
+        @(posedge clk);
+        psel <= 0; penable <= 0;
+    endtask
+
+    task automatic read(input int word);
+        @(posedge clk);
+        psel <= 1; pwrite <= 0; penable <= 0; paddr <= 6'(word * 4);
+        @(posedge clk);
+        penable <= 1;
+        #1 $display("read %0d %0d", word, prdata);
+        @(posedge clk);
+        psel <= 0; penable <= 0;
+    endtask
+
+    initial begin
+        repeat (2) @(posedge clk);
+        rst_n <= 1;
+        SEQUENCE
+        $finish;
+    end
+endmodule
+"""
+
+
+def simulate(tmp_path, sequence):
+    bench = tmp_path / "bench.sv"
+    bench.write_text(BENCH.replace("SEQUENCE", sequence))
+    binary = tmp_path / "bench.vvp"
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-s", "bench", "-o", str(binary), str(bench), *sources],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)
+    return result.stdout.splitlines()
+
+
+def expected_sequence(nint, frac, gain, cycles):
+    """Ratio and DTC code after each logic edge once the loop runs."""
+    residue, ratios, codes = 0, [], []
+    for _ in range(cycles):
+        total = residue + frac
+        code = min(255, (gain * (65536 - residue) + (1 << 21)) >> 22)
+        residue = total & 0xFFFF
+        ratios.append(nint + (total >> 16))
+        codes.append(code)
+    return ratios, codes
+
+
+def ratio_of(p, ext):
+    return 8 + (p & 7) if ext else 16 + p
+
+
+MONITOR = """
+        write(6, 19); write(1, NINT); write(2, FRAC); write(7, GAIN); write(0, 16'b1101);
+        repeat (40) begin @(posedge clk); #1 $display("cycle %0d %0d %0d %0d", p, ext, code, div_en); end
+"""
+
+
+@pytest.mark.parametrize("nint, frac, gain", [(12, 24248, 230 * 64), (14, 16384, 200 * 64 + 37), (13, 49152, 255 * 64 + 63)])
+def test_ratio_and_code_pairing(tmp_path, nint, frac, gain):
+    sequence = MONITOR.replace("NINT", str(nint)).replace("FRAC", str(frac)).replace("GAIN", str(gain))
+    lines = [line.split()[1:] for line in simulate(tmp_path, sequence) if line.startswith("cycle")]
+    running = [[int(word) for word in line] for line in lines if line[3] == "1"]
+    # div_en rises one edge before the first accumulator update
+    assert ratio_of(running[0][0], running[0][1]) == nint and running[0][2] == 0
+    ratios = [ratio_of(p, ext) for p, ext, _, _ in running[1:]]
+    codes = [code for _, _, code, _ in running[1:]]
+    want_ratios, want_codes = expected_sequence(nint, frac, gain, len(ratios))
+    assert ratios == want_ratios
+    assert codes == want_codes
+    # the code follows its own residue, one edge after the word it is paired with
+    assert codes[1] != codes[0]
+
+
+def test_integer_channel_holds_code_at_gain(tmp_path):
+    sequence = MONITOR.replace("NINT", "16").replace("FRAC", "0").replace("GAIN", str(230 * 64 + 40))
+    lines = [line.split()[1:] for line in simulate(tmp_path, sequence) if line.startswith("cycle")]
+    running = [[int(word) for word in line] for line in lines if line[3] == "1"]
+    assert {ratio_of(p, ext) for p, ext, _, _ in running} == {16}
+    assert {code for _, _, code, _ in running[1:]} == {231}
+
+
+@pytest.mark.parametrize("nint, frac, refused", [(11, 0, True), (17, 0, True), (12, 0, False), (16, 0, False)])
+def test_nint_range(tmp_path, nint, frac, refused):
+    sequence = f"write(1, {nint}); read(1); read(9);"
+    reads = dict(tuple(int(word) for word in line.split()[1:]) for line in simulate(tmp_path, sequence)
+                 if line.startswith("read"))
+    assert bool(reads[9] & 8) == refused
+    assert reads[1] == (16 if refused else nint)
+
+
+def test_sixteen_with_fraction_refused(tmp_path):
+    sequence = "write(1, 12); write(2, 100); write(1, 16); read(1); read(9); write(9, 8); read(9);"
+    lines = [line for line in simulate(tmp_path, sequence) if line.startswith("read")]
+    assert lines == ["read 1 12", "read 9 8", "read 9 0"]
+    sequence = "write(1, 16); write(2, 100); read(2); read(9);"
+    lines = [line for line in simulate(tmp_path, sequence) if line.startswith("read")]
+    assert lines == ["read 2 0", "read 9 8"]

@@ -1,0 +1,78 @@
+# cadfrac
+
+cadfrac is a fractional-N clock PLL for the fabric of a network-on-chip die, in SKY130 at 1.8 V. It
+makes 600 to 800 MHz from a 50 MHz reference, over -40 to 125 C. A four-stage differential ring of
+dual-delay-path cells, with a 3-bit MIM band bank, is locked by a charge-pump loop of about 2 MHz
+bandwidth. The divider alternates between N and N+1 under a first-order accumulator, and an 8-bit
+DTC delays the reference by the accumulator's residue, so the detector sees almost none of the
+fractional ramp. Every circuit is hand-written SPICE on the kit's devices, and the control logic is
+SystemVerilog.
+
+This is the first loop: every analog block is a first cut in transistors, and the loop is closed
+and judged at the typical corner. Calibration (band search, Kvco trim, LMS), lock detection,
+standby, the z-domain model and the drawn DTC are still to come, and stand in `signoff/pending`.
+
+## Block diagram
+
+```
+ref_in -> refbuf -> ref_clk -+-> dtc -> ref_dtc -> pfd -> up/dn -> cp -> vctrl -> vco ==+==> outbuf -> clk_out
+                             |    ^ code            ^ fb    |      filter, preset      |
+                             |    |                 |       +-> early, inwin           +==> divbuf -> mmd -> fb
+                             +-> clk_logic (inverted) -> logic: accumulator, DTC code, registers
+```
+
+| Block | File | What it is |
+|---|---|---|
+| refbuf | spice/refbuf.spice | AC-coupled self-biased inverter, then two inverters |
+| dtc | spice/dtc.spice | current-starved inverter into 255 switched 1 um MIM units, restoring inverter, 3-bit span trim |
+| pfd | spice/pfd.spice | two kit dfrtp_1 with a delayed reset, symmetric arbiter (early), 150 ps window flag (inwin) |
+| cp | spice/cp.spice | current-steering pump with a replica-held dummy branch, 4-bit trim, tristate, preset switches |
+| loop_filter | spice/loop_filter.spice | R1 11.5 kohm, C1 60 pF, C2 2.4 pF of res_high_po and cap_mim_m3_1 |
+| vco | spice/vco.spice | four dual-delay-path cells, 3-bit MIM band bank, PMOS header, start-up hold |
+| divbuf, outbuf | spice/divbuf.spice, spice/outbuf.spice | differential-to-CMOS buffers; outbuf's enable is retimed by its own clock |
+| mmd | spice/mmd.spice | four TSPC 2/3 cells with range extension, word registered at the end of each division |
+| bias | spice/bias.spice | constant-gm generator with start-up, 32-tap preset ladder |
+| logic | rtl/*.sv | accumulator, DTC code, register block with APB port |
+
+The analog top is `spice/cadfrac_core.spice`. In the loop bench the logic runs in Icarus through
+ngspice's d_cosim, behind kit buffer cells on every crossing (`benches/include/logic.sp`).
+
+## Results
+
+RESULTS
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+  SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- ngspice 45 with XSPICE and d_cosim, and Icarus Verilog (iverilog, vvp, libvvp).
+- The SKY130 kit under `$PDK_ROOT` (sky130A, with sky130_fd_pr and sky130_fd_sc_hd).
+- Python 3.11 with the packages in `requirements.txt`.
+
+## Use
+
+The main job runs the whole PLL on transistors at one corner and prints its figures:
+
+    make loop CORNER=tt
+
+The tests run the measurement tests and then `signoff run` on every configuration in `signoff/`:
+
+    make check
+
+One block bench at one corner runs as `make vco CORNER=tt` (also dtc, pfd, cp and mmd). The
+behavioural loop runs with `make loop-behavioural`, and `make tables` writes the gm/ID and delay
+tables of the kit's devices to `build/tables` (they are built, not committed).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file, with the reason for each size beside the device |
+| benches/ | ngspice decks of the block benches, the loop presets, the behavioural loop |
+| rtl/, tb/ | the logic and its co-simulation wrapper |
+| cadfrac/ | bench runners, measurements, plots, the table generator |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests of every measurement and of the logic |
+| doc/ | design review, design failures, attempts at missed rows, plots |
