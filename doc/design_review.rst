@@ -122,3 +122,62 @@ entry says so, and the case stands in ``signoff/pending``.
      - The PFD has an enable that holds it in reset; the MMD retimes div_en on its own clock. Retiming
        div_en to the reference and releasing the PFD so that its first edges pair is still to come.
      - Not built yet: standby, wake and the relock model started from the measured phase error.
+
+Review of the changes made while building the first loop
+--------------------------------------------------------
+
+The first loop changed the plan in a few places: an enable and a stuck-level guard on the PFD, a
+staged start in the logic, a retimed div_en and a free-loading word register in the MMD, a parking
+path and plate reset in the DTC, a start-up hold in the VCO, and outbuf's enable tied to vco_en. A
+reviewer with no part in the design read the specification, the plan and these changes, worked cases
+by arithmetic, a Python event model and one short ngspice run, and reported the faults below. The
+replica amplifier at ss, the last 2/3 cell's read of p3 and ext at ss, the DTC's INL and supply
+sensitivity and the VCO's start-up hold at ss and cold were not checked in that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C-1
+     - divbuf's enable is div_en, so the MMD's clock stops the moment div_en falls. The retiming
+       flop never sees a clock with div_en low, the reset never rises, and the count freezes and
+       resumes: a 30 ns stop gave a first division of 7.6 periods instead of 12 (tt).
+     - high
+     - Clock divbuf from vco_en so that only the MMD's retimed div_en stops the cells, or reset the
+       cells asynchronously when div_en falls.
+     - Not fixed yet. The mmd bench with div_en pulsed low for 30 ns and for 2 us does not exist
+       yet.
+   * - C-2
+     - The 3-bit span trim cannot cover the corners: at ff the widest span gives G of 335 to 346,
+       so G is held at 255.98 and about 380 ps p-p of residue is left at 12.37; at ss and 800 MHz the
+       narrowest gives G of 190. A linear trim of fixed legs plus 0 to 7 units cannot give both the
+       3.1 times range and steps under 1.275 times.
+     - high
+     - A 4-bit span (4 fixed legs plus 1, 2, 4 and 8) or geometric steps.
+     - dtc bench rows ``dtc_range``, ``dtc_lsb`` and ``dtc_inl`` at ff, and the loop at ff; both fail
+       now and are pending.
+   * - C-3
+     - The loop starts with fb up to about 12 ns off, and an event model settles to 150 ps only about
+       1.8 us after enable, so the 1 ns step at 1.2 us lands on the start transient and the tt
+       verdict depends on the start phase.
+     - medium
+     - Restart the divider so that its first edge pairs with a reference edge, or apply the step
+       later in a longer run, and print the error just before the step.
+     - loop bench at every corner; the error before the step is not printed yet.
+   * - C-4
+     - The window flag's delay is two kit buffers, 188 ps at ss and 115 ps at ff, outside 150 +-30 ps;
+       the kit cells spread by 1.63 times against the 1.5 times the row allows.
+     - medium
+     - A starved delay biased from the constant-gm current, or a trim.
+     - pfd bench row ``window``, which fails at ss and ff and is pending.
+   * - C-5
+     - outbuf's enable is vco_en, so when the ring is gated off its decaying edges, and at enable its
+       first cycles, can reach clk_out, as in DR-6.
+     - medium
+     - A separate output enable, asserted after lock and removed before vco_en falls.
+     - Not fixed yet; the outbuf bench and the standby path do not exist yet.

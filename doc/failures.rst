@@ -171,3 +171,28 @@ Start-up phase error
    div_en is released at a logic edge, halfway between reference edges, so the first feedback edge
    lands 5 to 8 ns off and the loop settles through a slow R1 C1 tail (behavioural loop, tt). Not
    fixed yet: it needs the divider to restart on a reference edge, which comes with the standby path.
+
+Whole loop
+----------
+
+Loop bench over its time budget
+   The first loop run at tt did not finish within 45 minutes. A 500 ns stretch of the same deck took
+   447 s of transient analysis over 20,888 time points, because ngspice tightens trtol from 7 to 1
+   for the whole circuit once an XSPICE device is present. With ``xtrtol=7`` the same stretch took
+   348 s over 16,029 points, close to the 32 ps limit of 50 steps a VCO cycle, and KLU cut another
+   sixth. The rest is device evaluation, about 20 ms a time point for some 1300 BSIM4 devices. The
+   loop bench keeps both settings; its wall time is given in the README and is still over the 30
+   minutes of the plan, so the next step is the specification's split run or lighter logic buffers.
+
+Preset pulled to tap 0
+   The ladder and preset were on during reset, when VTAP still read 0, so vctrl was pulled to 0.39 V
+   before the kept tap was written, and had not come back by the time the loop started. The preset
+   now starts only once manual mode is set, after VTAP.
+
+First detector decision pumped for a whole wait
+   The detector was enabled together with the divider, so the first reference edges found no fb edge
+   and the pump sank current until the divider's first edge, about 40 ns. Together with the header's
+   turn-on kick this pulled vctrl from 0.74 to 0.59 V, the loop slipped a cycle, and C1 was left
+   charged so that a 1.6 ns error decayed only with R1 C1 (loop bench at tt, 1.1 us run). The ring and
+   divider now start two logic cycles before the pump and detector, and the preset holds vctrl until
+   the loop closes.

@@ -2,7 +2,8 @@
 //
 // The register block feeds the accumulator and, in manual mode, drives the band, pump trim, DTC span
 // and gain, and the preset tap straight from its registers. Setting CTRL.enable with CTRL.manual
-// starts the oscillator, divider, pump and detector and releases the vctrl preset. The sequencer,
+// starts the oscillator and divider, and two cycles later the pump and detector, when the vctrl
+// preset is released. The sequencer,
 // band search, LMS, lock detection and standby are not part of this cut, so early, inwin and
 // div_toggle are not used yet and the STATUS flags other than cfg_error read zero.
 
@@ -46,6 +47,8 @@ module cadfrac_logic (
     logic [13:0] gain;
     logic [2:0]  lms_mu;
     logic        run;
+    logic [1:0]  closing;
+    logic        closed;
 
     cadfrac_registers registers (
         .clk(clk_logic), .rst_n,
@@ -63,15 +66,27 @@ module cadfrac_logic (
             run <= enable && manual;
     end
 
+    // The ring and divider start first, while the preset still holds vctrl against the header's turn-on
+    // kick. The pump and detector join two cycles later, once fb is running, so the detector's first
+    // decision pairs a reference edge with a divider edge instead of pumping for the whole first wait.
+    always_ff @(posedge clk_logic) begin
+        if (!rst_n)
+            closing <= 2'd0;
+        else
+            closing <= {closing[0], run};
+    end
+
+    assign closed = closing[1] && run;
+
     assign vco_en = run;
     assign div_en = run;
-    assign cp_en = run;
-    assign pfd_en = run;
+    assign cp_en = closed;
+    assign pfd_en = closed;
 
-    // Once manual mode is set, the kept tap holds vctrl and C1 until the loop runs, so the loop starts
+    // Once manual mode is set, the kept tap holds vctrl and C1 until the loop closes, so the loop starts
     // near its lock point. Before that the ladder stays off, because tap 0 would pull vctrl to 0.2 VDD.
-    assign preset = manual && !run;
-    assign ladder_en = manual && !run;
+    assign preset = manual && !closed;
+    assign ladder_en = manual && !closed;
 
     cadfrac_accumulator accumulator (
         .clk(clk_logic), .rst_n, .run,

@@ -39,7 +39,45 @@ ngspice's d_cosim, behind kit buffer cells on every crossing (`benches/include/l
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no block is drawn yet), made by one whole run of
+`signoff run signoff/cadfrac.toml` at the three corners of the specification: tt (1.8 V, 27 C), ss
+(1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). The loop figures come from the
+whole PLL on transistors with the logic in Icarus, at channel 12.37 from preset codes, with a 1 ns
+phase step on the reference at 1.2 us, 3 us in all. No figure here comes from the model, which is
+not built yet.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| loop locked (last 40 reference cycles) | 1 | 1 | 0 | FF_LOCKED | loop |
+| phase error at the PFD, p-p (ps) | at most 60 | 28.6 | 102.5 | FF_PP | loop |
+| loop bench wall time (min) | plan: 30 | 39.5 | 37.3 | FF_WALL | loop |
+| lowest frequency, lowest band (MHz) | at most 600 | 407.5 | 301.2 | 542.5 | vco |
+| highest frequency, highest band (MHz) | at least 800 | 1309.7 | 1005.5 | 1726.8 | vco |
+| least band overlap (%) | at least 10 | 52.5 | 44.1 | 64.9 | vco |
+| failed starts from the header | 0 | 0 | 0 | 0 | vco |
+| Kvco in the middle of a band (MHz/V) | about -200 | -318 | -296 | -345 | vco |
+| DTC span at the widest trim (ns) | at least 1.67 | 2.27 | 3.80 | 1.23 | dtc |
+| DTC LSB at the calibrated trim (ps) | at most 8.3 | 7.46 | 7.77 | no trim | dtc |
+| DTC INL (ps) | at most 5 | 1.85 | 3.47 | no trim | dtc |
+| arbiter offset (ps) | at most 3 | 0.5 | 0.5 | 0.5 | pfd |
+| inwin window, ref first and fb first (ps) | 150 +-30 | 146.5, 144.5 | 188.5, 187.5 | 114.5, 115.5 | pfd |
+| inwin read 1 with fb stopped | 0 | 0 | 0 | 0 | pfd |
+| Icp at trim 8 (uA) | 50 | 50.0 | 39.3 | 62.6 | cp |
+| up and down mismatch (%) | at most 2 | 0.41 | 0.55 | 0.22 | cp |
+| static offset from the pump (ps) | at most 7 | 33 | 45 | 21 | cp |
+| MMD ratio errors, 106 divisions at up to 1.25 GHz | 0 | 0 | 10 | 0 | mmd |
+| VCO power at 800 MHz (mW) | plan: 8 | 3.7 | 3.7 | 7.0 | vco |
+
+The loop locks at tt with 28.6 ps p-p of phase error. At ss the 1 ns step leaves a slow tail that is
+still 167 ps at the start of the judged window, and FF_SENTENCE The failures met on the way, and the
+reasons for each miss, are in `doc/failures.rst`; attempts at missed rows are in `doc/attempts/`.
+Everything not met yet is listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
+
+The tuning curves and the lock transient at tt:
+
+![Tuning curves at tt](doc/plots/tuning.png)
+
+![Lock transient at tt](doc/plots/lock.png)
 
 ## Tools
 
