@@ -181,8 +181,9 @@ Loop bench over its time budget
    for the whole circuit once an XSPICE device is present. With ``xtrtol=7`` the same stretch took
    348 s over 16,029 points, close to the 32 ps limit of 50 steps a VCO cycle, and KLU cut another
    sixth. The rest is device evaluation, about 20 ms a time point for some 1300 BSIM4 devices. The
-   loop bench keeps both settings; its wall time is given in the README and is still over the 30
-   minutes of the plan, so the next step is the specification's split run or lighter logic buffers.
+   loop bench keeps both settings, and took 39.5 minutes at tt, 37.3 at ss and 54.0 at ff in the
+   whole run. That is still over the 30 minutes of the plan, so the next step is the specification's
+   split run or fewer devices on the logic's crossings.
 
 Preset pulled to tap 0
    The ladder and preset were on during reset, when VTAP still read 0, so vctrl was pulled to 0.39 V
@@ -196,3 +197,16 @@ First detector decision pumped for a whole wait
    charged so that a 1.6 ns error decayed only with R1 C1 (loop bench at tt, 1.1 us run). The ring and
    divider now start two logic cycles before the pump and detector, and the preset holds vctrl until
    the loop closes.
+
+Slow tail after the phase step at ss
+   At ss the 1 ns step overshot to 400 ps and then decayed with a time constant of about 0.85 us,
+   close to R1 C1 at the high passive corner (0.87 us), so the error was still 167 ps when the judged
+   window began (loop bench at ss). At tt the same step overshot by only 70 ps. A slow tail this large
+   suggests that the loop gain at the ss lock point is well below the planned Icp |Kvco| of about 10 mA MHz/V.
+   Not fixed yet: the ss tuning curve and pump current at the lock point are to be measured and the
+   trim chosen from them.
+
+Residue left at ff
+   At ff the DTC's widest span is 1.23 ns, so G would have to be 335 codes and is held at 255.98. A
+   quarter of the residue is then left, and the phase error reaches 442 ps p-p (loop bench at ff). The
+   fix is the wider span trim listed for the DTC.

@@ -48,9 +48,9 @@ not built yet.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| loop locked (last 40 reference cycles) | 1 | 1 | 0 | FF_LOCKED | loop |
-| phase error at the PFD, p-p (ps) | at most 60 | 28.6 | 102.5 | FF_PP | loop |
-| loop bench wall time (min) | plan: 30 | 39.5 | 37.3 | FF_WALL | loop |
+| loop locked (last 40 reference cycles) | 1 | 1 | 0 | 0 | loop |
+| phase error at the PFD, p-p (ps) | at most 60 | 28.6 | 102.5 | 441.9 | loop |
+| loop bench wall time (min) | plan: 30 | 39.5 | 37.3 | 54.0 | loop |
 | lowest frequency, lowest band (MHz) | at most 600 | 407.5 | 301.2 | 542.5 | vco |
 | highest frequency, highest band (MHz) | at least 800 | 1309.7 | 1005.5 | 1726.8 | vco |
 | least band overlap (%) | at least 10 | 52.5 | 44.1 | 64.9 | vco |
@@ -69,7 +69,10 @@ not built yet.
 | VCO power at 800 MHz (mW) | plan: 8 | 3.7 | 3.7 | 7.0 | vco |
 
 The loop locks at tt with 28.6 ps p-p of phase error. At ss the 1 ns step leaves a slow tail that is
-still 167 ps at the start of the judged window, and FF_SENTENCE The failures met on the way, and the
+still 167 ps at the start of the judged window. At ff no DTC span trim reaches one VCO period, so G is
+held at its largest code, 255.98, against the 335 that the DTC needs there; a quarter of the residue
+is left uncancelled and the phase error reaches 442 ps p-p. The whole run took 57 minutes on 8 cores
+(192 core-minutes), with the ff loop on the critical path. The failures met on the way, and the
 reasons for each miss, are in `doc/failures.rst`; attempts at missed rows are in `doc/attempts/`.
 Everything not met yet is listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
 
