@@ -8,8 +8,8 @@ DTC delays the reference by the accumulator's residue, so the detector sees almo
 fractional ramp. Every circuit is hand-written SPICE on the kit's devices, and the control logic is
 SystemVerilog.
 
-This is the first loop: every analog block is a first cut in transistors, and the loop is closed
-and judged at the typical corner. Calibration (band search, Kvco trim, LMS), lock detection,
+This is the first loop: every analog block is a first cut in transistors, and the whole loop locks
+on transistors at the typical corner. Calibration (band search, Kvco trim, LMS), lock detection,
 standby, the z-domain model and the drawn DTC are still to come, and stand in `signoff/pending`.
 
 ## Block diagram
@@ -76,7 +76,8 @@ is left uncancelled and the phase error reaches 442 ps p-p. The whole run took 5
 reasons for each miss, are in `doc/failures.rst`; attempts at missed rows are in `doc/attempts/`.
 Everything not met yet is listed in `signoff/pending`, so the verdict is SIGNOFF OPEN.
 
-The tuning curves and the lock transient at tt:
+The tuning curves and the lock transient at tt, drawn by `cadfrac/plot_tuning.py` and
+`cadfrac/plot_lock.py` from the runs named in their captions:
 
 ![Tuning curves at tt](doc/plots/tuning.png)
 
@@ -117,3 +118,9 @@ tables of the kit's devices to `build/tables` (they are built, not committed).
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of every measurement and of the logic |
 | doc/ | design review, design failures, attempts at missed rows, plots |
+
+## References
+
+- N. Kumar and M. Kumar, "Design of CMOS-based low-power high-frequency differential ring VCO",
+  International Journal of Electronics Letters, 2018, section 2.3 and Table 1: the dual-delay-path
+  delay cell of the VCO.
