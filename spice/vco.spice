@@ -58,6 +58,8 @@ cw_vctrl vctrl vss 10f
 .ends vco
 
 * delay cell: inp/inm from the cell before, skp/skm from two cells before
+* After N. Kumar and M. Kumar, "Design of CMOS-based low-power high-frequency differential ring VCO",
+* International Journal of Electronics Letters, 2018, section 2.3.
 .subckt vco_cell inp inm skp skm outp outm vctrl vring vdd vss
 * input pair: 295 uA/um at full drive in the l=0.3 table gives 1.2 mA to pull down about 200 fF;
 * twice the minimum length for flicker
