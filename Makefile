@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff loop loop-split loop-behavioural vco dtc pfd cp mmd tables plots venv logic
+.PHONY: check test signoff loop loop-split loop-behavioural vco dtc pfd cp mmd tables plots venv logic dtc-gds
 
 check: test signoff
 
@@ -22,14 +22,21 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration whole, with its wall time; the verdict is signoff's last line.
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready build/gds/dtc.gds
 	@status=0; for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$config || status=1; \
 	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
-vco dtc pfd cp mmd: $(VENV)/ready
+# The drawn DTC, then its own configuration (DRC, LVS, extraction and its row).
+build/gds/dtc.gds: layout/dtc.py $(VENV)/ready
+	$(PYTHON) layout/dtc.py --out $@
+
+dtc-gds: build/gds/dtc.gds
+	signoff run signoff/cadfrac_dtc.toml
+
+vco dtc pfd cp mmd: $(VENV)/ready build/gds/dtc.gds
 	signoff sim signoff/cadfrac.toml $@ --corner $(CORNER)
 
 # The whole PLL on transistors from calibrated codes through a 1 ns step; it runs for about 45 minutes, so it
