@@ -64,6 +64,18 @@ def bit_map():
     return bits
 
 
+def centroid_offsets(bits):
+    """Each bit's centroid from the array's centre, in um (x, y)."""
+    centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
+    offsets = {}
+    for bit in sorted(set(bits.values())):
+        places = [(column, row) for (row, column), value in bits.items() if value == bit]
+        column = sum(place[0] for place in places) / len(places)
+        row = sum(place[1] for place in places) / len(places)
+        offsets[bit] = ((column - centre[0]) * UNIT_PITCH_X, (row - centre[1]) * UNIT_PITCH_Y)
+    return offsets
+
+
 class Channel:
     """Horizontal met2 tracks, one a net, with vertical stubs from the rows above and below."""
 
