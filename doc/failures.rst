@@ -178,6 +178,35 @@ Copy beside a far code
    the sweep it would have tilted the whole INL line. Both copies now run codes 0 and 255 together,
    and the post fails a run whose copies differ there by more than 2 ps.
 
+Plate lines shared across the array (layout)
+   The first drawing joined each bit's bottom plates with one met2 line per bit through all 15 rows,
+   because the schematic had one switch and one plate net a bit. The extraction gave 128 fF between
+   the bot0 and bot1 lines alone. Every bit's plate net then carried about the same wiring, so an
+   open bit-0 unit would have followed the ramp through some 200 fF and its step would have shrunk to
+   a few percent of 9.2 fF. Now each unit's plate reaches only its own switch and reset beside it, and
+   the LVS schematic of the drawn block groups the two PMOS with their unit. Every extracted plate
+   carries 1.54 to 1.63 fF.
+
+Capacitor stub on the vdd ring (layout)
+   Narrowing the array's collectors moved the ring's vdd bar onto the met3 stub of the fixed ramp
+   capacitor's top plate, which shorted ramp to vdd. Magic's DRC could not see it, LVS did. The array
+   now starts 3 um further right.
+
+Reference edge coupled into the output (layout)
+   The channel's tracks were first ordered by hand with in next to out, and the extraction gave 7.5 fF
+   between them and 5.3 fF from out to pgate. The bias nets now lie together behind the vss and vdd
+   tracks, the ramp sits between the code and gate tracks, which hold still while it runs, and the
+   tracks are 0.6 um apart. That left 0.11 fF from in to out.
+
+Unit switches in the benches (layout)
+   With a switch and a reset for every unit the DTC has 562 PMOS instead of 16. The dtc bench on the
+   extracted netlist stopped on a time step too small in the PFD flip-flop that out clocks (at 120 ns,
+   and at 51 ns after the tracks were reordered), and a copy of that deck without KLU ran past the
+   point. On the unit-by-unit schematic the bench's first run of 24 cycles took 5 minutes at tt, about
+   ten times the old bench's rate, so the whole bench would have run some 40 minutes a corner. The
+   benches therefore keep the schematic with one switch and one reset a bit and its wire loads, and
+   only the drawn block's own range deck runs on the extraction (about 35 s a corner).
+
 PFD
 ---
 

@@ -20,7 +20,7 @@ ROWS, COLUMNS = 15, 17
 UNIT_PITCH_X, UNIT_PITCH_Y = 3.6, 10.6
 LINES = [f"gate{k}" for k in range(8)] + ["pre"]
 LINE_PITCH = 0.5
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.6
 SD = 0.36
 
 
@@ -376,11 +376,18 @@ def draw_array(library, top, channel, ax, ay):
     return column_x[-1] + 3.6
 
 
-CORE_NETS = [
-    "vss", "vdd", "in", "out", "nbias", "pgate", "nref", "vcas", "vcas_diode", "drain_base", "mid", "tail",
-    "drain_span0", "drain_span1", "drain_span2", "drain_span3", "span0", "span1", "span2", "span3",
-    "pre_bar", "pre", "ramp", "ramp_en", "park_en", "out_copy", "drive", "en_mid", "pk_mid", "fin_mid", "rest",
-] + [f"code{k}" for k in range(8)] + [f"gate{k}" for k in range(8)]
+# Track order: bias nets first, shielded by vss and vdd from the switching nets, and the ramp between
+# the code and gate tracks, which hold still while it runs.
+CORE_NETS = (
+    ["nbias", "pgate", "nref", "vcas", "vcas_diode", "vss", "drain_base"]
+    + [f"drain_span{k}" for k in range(4)]
+    + ["mid", "tail", "vdd"]
+    + [f"span{k}" for k in range(4)]
+    + [f"code{k}" for k in range(8)]
+    + ["ramp"]
+    + [f"gate{k}" for k in range(8)]
+    + ["in", "pre_bar", "pre", "ramp_en", "park_en", "en_mid", "pk_mid", "fin_mid", "rest", "drive", "out_copy", "out"]
+)
 
 
 def draw(path):

@@ -76,17 +76,37 @@ xndrv2 out drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 * switched bank
 * A unit that is on has its bottom plate tied to vdd. An open plate floats during the ramp, so every plate
 * is reset to vdd while in is low, and a code's delay does not depend on the codes before it.
-* Each unit has its own switch and reset beside it and its plate joins no other, so the plate's wiring
-* and junctions grow with the bit's weight. One plate line a bit across the array would have given
-* bit 0 over 100 fF of coupling and no step.
-xcb0 ramp gate0 pre vdd dtc_bank1
-xcb1 ramp gate1 pre vdd dtc_bank2
-xcb2 ramp gate2 pre vdd dtc_bank4
-xcb3 ramp gate3 pre vdd dtc_bank8
-xcb4 ramp gate4 pre vdd dtc_bank16
-xcb5 ramp gate5 pre vdd dtc_bank32
-xcb6 ramp gate6 pre vdd dtc_bank64
-xcb7 ramp gate7 pre vdd dtc_bank128
+xcb0 ramp bot0 vss dtc_bank1
+xcb1 ramp bot1 vss dtc_bank2
+xcb2 ramp bot2 vss dtc_bank4
+xcb3 ramp bot3 vss dtc_bank8
+xcb4 ramp bot4 vss dtc_bank16
+xcb5 ramp bot5 vss dtc_bank32
+xcb6 ramp bot6 vss dtc_bank64
+xcb7 ramp bot7 vss dtc_bank128
+
+* switches to vdd, 0.6 um a unit
+* Each unit's plate lags the ramp by about 60 ps through its switch. The lag takes a share of the on units'
+* charge that falls as the load grows, which offsets the restoring inverter's bow. Junctions are given per
+* unit, so the bit weights stay binary.
+xps0 bot0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xps1 bot1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=3.56 ps=3.56
+xps2 bot2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=7.12 ps=7.12
+xps3 bot3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=14.24 ps=14.24
+xps4 bot4 gate4 vdd vdd sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=28.48 ps=28.48
+xps5 bot5 gate5 vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 ad=5.568 as=5.568 pd=56.96 ps=56.96
+xps6 bot6 gate6 vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=0.15 ad=11.136 as=11.136 pd=113.92 ps=113.92
+xps7 bot7 gate7 vdd vdd sky130_fd_pr__pfet_01v8 w=76.8 l=0.15 ad=22.272 as=22.272 pd=227.84 ps=227.84
+
+* plate reset to vdd while in is low
+xpr0 bot0 pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpr1 bot1 pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xpr2 bot2 pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+xpr3 bot3 pre vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=11.36 ps=11.36
+xpr4 bot4 pre vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=22.72 ps=22.72
+xpr5 bot5 pre vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.8976 as=3.8976 pd=45.44 ps=45.44
+xpr6 bot6 pre vdd vdd sky130_fd_pr__pfet_01v8 w=26.88 l=0.15 ad=7.7952 as=7.7952 pd=90.88 ps=90.88
+xpr7 bot7 pre vdd vdd sky130_fd_pr__pfet_01v8 w=53.76 l=0.15 ad=15.5904 as=15.5904 pd=181.76 ps=181.76
 
 * switch drivers, code high ties the plates to vdd
 xg0 code0 gate0 vdd vss dtc_gate_small
@@ -97,49 +117,61 @@ xg4 code4 gate4 vdd vss dtc_gate_small
 xg5 code5 gate5 vdd vss dtc_gate_large
 xg6 code6 gate6 vdd vss dtc_gate_large
 xg7 code7 gate7 vdd vss dtc_gate_large
+
+* estimated wire loads
+cw_ramp ramp vss 24f $ top-plate net across the 255-unit array
+cw_tail tail vss 6f
+cw_mid mid vss 4f
+cw_nref nref vss 5f
+cw_vcas vcas vss 3f
+cw_pgate pgate vss 2f
+cw_rest rest vss 1f
+cw_drive drive vss 2f
+cw_out out vss 2f
+cw_enable ramp_en vss 3f
+cw_park park_en vss 3f
+cw_pre pre vss 10f $ reset line along the array
 .ends
 
-* one unit, 2 um x 2 um (9.2 fF), with its plate switch and reset
+* one unit, 2 um x 2 um (9.2 fF)
 * At 1 um the edge term (dw) moved a unit by -25 % and +31 % over the capacitor corners; at 2 um it adds
 * -9 % and +9 % to the area term's -11 % and +12 %.
-.subckt dtc_unit top gate pre vdd
+.subckt dtc_unit top bot vss
 xc top bot sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* The plate lags the ramp by about 60 ps through the switch. The lag takes a share of the on units'
-* charge that falls as the load grows, which offsets the restoring inverter's bow.
-xps bot gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ switch to vdd
-xpr bot pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset to vdd while in is low
+cw_bot bot vss 0.6f $ bottom plate to substrate
+cw_route bot vss 0.2f $ bottom-plate strap to the bit's switch
 .ends
 
-.subckt dtc_bank1 top gate pre vdd
-xu top gate pre vdd dtc_unit
+.subckt dtc_bank1 top bot vss
+xu top bot vss dtc_unit
 .ends
-.subckt dtc_bank2 top gate pre vdd
-xa top gate pre vdd dtc_bank1
-xb top gate pre vdd dtc_bank1
+.subckt dtc_bank2 top bot vss
+xa top bot vss dtc_bank1
+xb top bot vss dtc_bank1
 .ends
-.subckt dtc_bank4 top gate pre vdd
-xa top gate pre vdd dtc_bank2
-xb top gate pre vdd dtc_bank2
+.subckt dtc_bank4 top bot vss
+xa top bot vss dtc_bank2
+xb top bot vss dtc_bank2
 .ends
-.subckt dtc_bank8 top gate pre vdd
-xa top gate pre vdd dtc_bank4
-xb top gate pre vdd dtc_bank4
+.subckt dtc_bank8 top bot vss
+xa top bot vss dtc_bank4
+xb top bot vss dtc_bank4
 .ends
-.subckt dtc_bank16 top gate pre vdd
-xa top gate pre vdd dtc_bank8
-xb top gate pre vdd dtc_bank8
+.subckt dtc_bank16 top bot vss
+xa top bot vss dtc_bank8
+xb top bot vss dtc_bank8
 .ends
-.subckt dtc_bank32 top gate pre vdd
-xa top gate pre vdd dtc_bank16
-xb top gate pre vdd dtc_bank16
+.subckt dtc_bank32 top bot vss
+xa top bot vss dtc_bank16
+xb top bot vss dtc_bank16
 .ends
-.subckt dtc_bank64 top gate pre vdd
-xa top gate pre vdd dtc_bank32
-xb top gate pre vdd dtc_bank32
+.subckt dtc_bank64 top bot vss
+xa top bot vss dtc_bank32
+xb top bot vss dtc_bank32
 .ends
-.subckt dtc_bank128 top gate pre vdd
-xa top gate pre vdd dtc_bank64
-xb top gate pre vdd dtc_bank64
+.subckt dtc_bank128 top bot vss
+xa top bot vss dtc_bank64
+xb top bot vss dtc_bank64
 .ends
 
 .subckt dtc_gate_small code gate vdd vss
