@@ -1,4 +1,4 @@
-"""Draw the DTC (spice/dtc.spice) for SKY130 and write build/gds/dtc.gds."""
+"""Draw the DTC for SKY130, unit by unit as its LVS schematic has it, and write build/gds/dtc.gds."""
 
 import argparse
 import pathlib
@@ -11,7 +11,7 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
 }
-LABELS = {"met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met2": (69, 5)}
 
 PORTS = ["in"] + [f"code{k}" for k in range(8)] + [f"span{k}" for k in range(4)] + ["out", "nbias", "vdd", "vss"]
 
