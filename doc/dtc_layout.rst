@@ -123,3 +123,36 @@ carries 0.4 pF more than estimated.
 
 Most of the core's wiring comes from tracks that cross the whole channel between the PMOS and NMOS
 rows. A core with the two rows stacked over the same span would roughly halve it.
+
+The dtc bench on the extraction
+-------------------------------
+
+One run of the dtc bench on the extracted netlist at tt was made by hand, from the deck that signoff
+wrote, with KLU taken out because the bench stopped with it. It took 43 minutes on one thread, and
+its two copies differed by 2.73 ps on a shared code, above the post's 2 ps, so the figures below were
+read with that check eased to 5 ps. They are not sign-off figures.
+
+.. list-table:: dtc bench at tt, extracted layout, without KLU
+   :header-rows: 1
+
+   * - Figure
+     - Extracted
+     - Schematic (dtc bench)
+   * - range at trim 0 (ns)
+     - 2.329
+     - 2.107
+   * - calibrated trim
+     - 3
+     - 0
+   * - LSB (ps), at most 8.3
+     - 8.35
+     - 8.26
+   * - INL (ps), at most 5
+     - 62.1
+     - 1.92
+
+The INL comes from bit weights. Against a mean step of 8.35 ps, the steps into codes 16, 32, 64 and
+128 are 16.5, 20.5, 28.3 and 42.1 ps, so the upper bits weigh more than twice the bits below them.
+The cause has not been found yet. Every unit's plate carries the same extracted wiring, so we suspect
+the slow reset line, which releases the open plates about 0.8 ns late while the ramp is already
+falling, or the lateral coupling between neighbouring plates, which depends on the neighbours' codes.
