@@ -17,7 +17,7 @@ PORTS = ["in"] + [f"code{k}" for k in range(8)] + [f"span{k}" for k in range(4)]
 
 # array of units, 15 rows of 17
 ROWS, COLUMNS = 15, 17
-UNIT_PITCH_X, UNIT_PITCH_Y = 3.6, 10.6
+UNIT_PITCH_X, UNIT_PITCH_Y = 5.1, 10.6  # x leaves room for a fence 1.34 um clear of both plates
 LINES = [f"gate{k}" for k in range(8)] + ["pre"]
 LINE_PITCH = 0.5
 TRACK_PITCH = 0.6
@@ -312,6 +312,7 @@ def draw_array(library, top, channel, ax, ay):
     row_y = [ay + 4.0 + UNIT_PITCH_Y * r for r in range(ROWS)]
     yd_local = len(LINES) * LINE_PITCH + 1.0
     top_dummy_y = row_y[-1] + UNIT_PITCH_Y + 0.6
+    far_x = column_x[-1] + 4.4
     bits = bit_map()
 
     # units
@@ -333,12 +334,20 @@ def draw_array(library, top, channel, ax, ay):
     box(top, "met3", column_x[-1] + 2.44, ay, column_x[-1] + 2.94, ring_top)
     channel.stub("vdd", vdd_x, ay, layer="met3", width=0.5)
 
+    # met3 fence at vdd between every two columns
+    # An open plate floats during the ramp, so without the fence its load would follow its neighbours' codes.
+    for c in range(COLUMNS + 1):
+        fence_x = column_x[c] + (3.6 + UNIT_PITCH_X) / 2
+        box(top, "met3", fence_x - 0.15, ay, fence_x + 0.15, ring_top)
+
     for r, y in enumerate(row_y):
         # lines, each joined to its collector
         for k, name in enumerate(LINES):
             line_y = y + 0.25 + LINE_PITCH * k
-            box(top, "met2", collectors[k] - 0.3, line_y - 0.15, column_x[COLUMNS] + UNIT_PITCH_X, line_y + 0.15)
+            end = far_x + 0.3 if name == "pre" else column_x[COLUMNS] + UNIT_PITCH_X
+            box(top, "met2", collectors[k] - 0.3, line_y - 0.15, end, line_y + 0.15)
             cut(top, "via2", collectors[k], line_y, 0.2)
+        cut(top, "via2", far_x, y + 0.25 + LINE_PITCH * LINES.index("pre"), 0.2)
 
         # tap and vdd rail under the units' sources, out to the ring
         yd = y + yd_local
@@ -361,6 +370,10 @@ def draw_array(library, top, channel, ax, ay):
         box(top, "met3", collectors[k] - 0.2, row_y[0], collectors[k] + 0.2, last_line)
         channel.stub(name, collectors[k], row_y[0], layer="met3", width=0.4)
 
+    # far ends of the pre lines, joined and taken down to the ramp steering
+    far_top = row_y[-1] + 0.25 + LINE_PITCH * LINES.index("pre") + 0.2
+    channel.stub("pre_far", far_x, far_top, layer="met3", width=0.4)
+
     # ramp: met4 over each row's capacitors, joined at the left and taken down to the channel
     join_x = column_x[1] + 0.05
     for y in row_y:
@@ -373,20 +386,22 @@ def draw_array(library, top, channel, ax, ay):
     box(top, "met4", ramp_x - 0.3, channel.track_y("ramp") - 0.3, ramp_x + 0.3, first_band + 0.6)
     cut(top, "via3", ramp_x, channel.track_y("ramp"), 0.2)
     channel.stub("ramp", ramp_x, channel.track_y("ramp") + 0.4, layer="met3", width=0.5)
-    return column_x[-1] + 3.6
+    return far_x + 0.2
 
 
-# Track order: bias nets first, shielded by vss and vdd from the switching nets, and the ramp between
-# the code and gate tracks, which hold still while it runs.
+# Track order: the bias tracks on top, where the bias PMOS row can reach them over the starve legs, whose
+# stubs stop at nref. The ramp lies between the code and gate tracks, which hold still while it runs.
 CORE_NETS = (
-    ["nbias", "pgate", "nref", "vcas", "vcas_diode", "vss", "drain_base"]
+    ["vss", "drain_base"]
     + [f"drain_span{k}" for k in range(4)]
-    + ["mid", "tail", "vdd"]
+    + ["nbias", "vcas_diode", "mid", "tail"]
     + [f"span{k}" for k in range(4)]
     + [f"code{k}" for k in range(8)]
     + ["ramp"]
     + [f"gate{k}" for k in range(8)]
-    + ["in", "pre_bar", "pre", "ramp_en", "park_en", "en_mid", "pk_mid", "fin_mid", "rest", "drive", "out_copy", "out"]
+    + ["in", "pre_bar", "pre", "pre_far", "pre_far_bar", "ramp_en", "park_en", "en_mid", "pk_mid", "fin_mid",
+       "rest", "drive", "out_copy", "out"]
+    + ["nref", "pgate", "vcas", "vdd"]
 )
 
 
@@ -395,42 +410,38 @@ def draw(path):
     top = library.new_cell("dtc")
     channel = Channel(top, 0.0, CORE_NETS)
 
-    # PMOS row above the channel
+    # The switching devices sit on the left and the bias devices on the right, so no stub of a switching
+    # net crosses a bias track and no bias stub crosses a switching track.
+
+    # switching PMOS row above the channel, the ramp's fixed load below it
     prow = Row(top, channel, "p", channel.top + 1.0, -1, 12.0)
-    prow.device("pgate", "pgate", "vdd", 16, 2, 2)
-    prow.device("nref", "pgate", "vdd", 64, 2, 8)
-    prow.device("vcas", "pgate", "vdd", 64, 2, 8)
     prow.device("ramp", "in", "vdd", 48, 0.15, 12)
     prow.device("rest", "ramp", "vdd", 4, 0.15)
     prow.device("drive", "rest", "vdd", 2, 0.15)
     prow.device("out", "drive", "vdd", 4, 0.15, 2)
     prow.device("out_copy", "drive", "vdd", 1, 0.15)
-    prow.device("pre_bar", "in", "vdd", 1, 0.15)
-    prow.device("pre", "pre_bar", "vdd", 6, 0.15, 2)
-    prow.device("en_mid", "pre_bar", "vdd", 6, 0.15, 2)
+    prow.device("pre_bar", "in", "vdd", 4, 0.15, 2)
+    prow.device("pre", "pre_bar", "vdd", 24, 0.15, 8)
+    prow.device("pre_far_bar", "pre_far", "vdd", 2, 0.15)
+    prow.device("en_mid", "pre_far_bar", "vdd", 6, 0.15, 2)
     prow.device("ramp_en", "out_copy", "en_mid", 6, 0.15, 2)
-    prow.device("park_en", "pre", "vdd", 3, 0.15)
+    prow.device("park_en", "ramp_en", "vdd", 3, 0.15)
     prow.device("park_en", "drive", "vdd", 3, 0.15)
     for k in range(8):
         prow.device(f"gate{k}", f"code{k}", "vdd", 0.84 if k < 5 else 2, 0.15)
     prow_far = prow.finish("vdd")
-    p_end = prow.x
+    ramp_end = core_mim(top, channel, "ramp", "vdd", 15.0, 27)
 
-    # capacitors of the bias and the ramp below the channel
-    x = 15.0
-    x = core_mim(top, channel, "nref", "vss", x, 10)
-    x = core_mim(top, channel, "vcas", "vss", x, 22)
-    x = core_mim(top, channel, "ramp", "vdd", x, 27)
-
-    # NMOS row below the channel, right of the capacitors and the PMOS row
-    nrow = Row(top, channel, "n", channel.y0 - 1.0, 1, max(p_end, x) + 2.0)
+    # switching NMOS row below the channel, right of the PMOS row
+    nrow = Row(top, channel, "n", channel.y0 - 1.0, 1, max(prow.x, ramp_end) + 2.0)
     for k in range(8):
         nrow.device(f"gate{k}", f"code{k}", "vss", 0.42 if k < 5 else 1, 0.15)
-    nrow.device("pre_bar", "in", "vss", 0.5, 0.15)
-    nrow.device("pre", "pre_bar", "vss", 3, 0.15)
-    nrow.device("ramp_en", "pre_bar", "vss", 1.5, 0.15)
+    nrow.device("pre_bar", "in", "vss", 2, 0.15)
+    nrow.device("pre", "pre_bar", "vss", 12, 0.15, 4)
+    nrow.device("pre_far_bar", "pre_far", "vss", 1, 0.15)
+    nrow.device("ramp_en", "pre_far_bar", "vss", 1.5, 0.15)
     nrow.device("ramp_en", "out_copy", "vss", 1.5, 0.15)
-    nrow.device("park_en", "pre", "pk_mid", 3, 0.15)
+    nrow.device("park_en", "ramp_en", "pk_mid", 3, 0.15)
     nrow.device("pk_mid", "drive", "vss", 3, 0.15)
     nrow.device("out_copy", "drive", "vss", 0.5, 0.15)
     nrow.device("ramp", "out_copy", "fin_mid", 2, 0.15)
@@ -440,25 +451,45 @@ def draw(path):
     nrow.device("out", "drive", "vss", 2, 0.15)
     nrow.device("ramp", "ramp_en", "tail", 40, 0.15, 10)
     nrow.device("vdd", "park_en", "tail", 40, 0.15, 10)
-    nrow.device("tail", "vcas", "mid", 160, 0.15, 40)
-    nrow.device("mid", "vdd", "drain_base", 48, 0.15, 12)
-    nrow.device("mid", "span0", "drain_span0", 2, 0.15)
-    nrow.device("mid", "span1", "drain_span1", 4, 0.15)
-    nrow.device("mid", "span2", "drain_span2", 8, 0.15, 2)
-    nrow.device("mid", "span3", "drain_span3", 16, 0.15, 4)
-    nrow.device("drain_base", "nref", "vss", 204, 1, 24)
-    nrow.device("drain_span0", "nref", "vss", 8.5, 1)
-    nrow.device("drain_span1", "nref", "vss", 17, 1, 2)
-    nrow.device("drain_span2", "nref", "vss", 34, 1, 4)
-    nrow.device("drain_span3", "nref", "vss", 68, 1, 8)
-    nrow.device("nref", "nref", "vss", 8, 1)
-    nrow.device("pgate", "nbias", "vss", 2, 1)
-    nrow.device("vcas_diode", "vcas_diode", "vss", 8, 1)
-    nrow.resistor("vcas", "vcas_diode")
     nrow.finish("vss")
 
     # switched array above the PMOS row
-    draw_array(library, top, channel, 6.0, prow_far + 3.0)
+    array_end = draw_array(library, top, channel, 6.0, prow_far + 3.0)
+
+    # bias NMOS row, cascode first so that the tail track stays short
+    nbias = Row(top, channel, "n", channel.y0 - 1.0, 1, max(nrow.x, array_end) + 3.0)
+    nbias.device("tail", "vcas", "mid", 160, 0.15, 40)
+    nbias.device("mid", "vdd", "drain_base", 48, 0.15, 12)
+    nbias.device("mid", "span0", "drain_span0", 2, 0.15)
+    nbias.device("mid", "span1", "drain_span1", 4, 0.15)
+    nbias.device("mid", "span2", "drain_span2", 8, 0.15, 2)
+    nbias.device("mid", "span3", "drain_span3", 16, 0.15, 4)
+    legs_x = nbias.x
+    nbias.device("drain_base", "nref", "vss", 204, 1, 24)
+    nbias.device("drain_span0", "nref", "vss", 8.5, 1)
+    nbias.device("drain_span1", "nref", "vss", 17, 1, 2)
+    nbias.device("drain_span2", "nref", "vss", 34, 1, 4)
+    nbias.device("drain_span3", "nref", "vss", 68, 1, 8)
+    legs_end = nbias.x
+    nbias.device("nref", "nref", "vss", 8, 1)
+    nbias.device("pgate", "nbias", "vss", 2, 1)
+    nbias.device("vcas_diode", "vcas_diode", "vss", 8, 1)
+    nbias.resistor("vcas", "vcas_diode")
+    nbias.finish("vss")
+
+    # bias PMOS row over the legs
+    pbias = Row(top, channel, "p", channel.top + 1.0, -1, legs_x)
+    pbias.device("pgate", "pgate", "vdd", 16, 2, 2)
+    pbias.device("nref", "pgate", "vdd", 64, 2, 8)
+    pbias.device("vcas", "pgate", "vdd", 64, 2, 8)
+    assert pbias.x <= legs_end, "bias PMOS row overhangs the legs"
+    pbias.finish("vdd")
+
+    # bias decoupling beside the NMOS row
+    x = core_mim(top, channel, "nref", "vss", nbias.x + 2.0, 10)
+    x = core_mim(top, channel, "vcas", "vss", x, 22)
+    core_mim(top, channel, "pgate", "vdd", x, 10)
+
     channel.draw()
 
     path.parent.mkdir(parents=True, exist_ok=True)
