@@ -414,41 +414,44 @@ def draw(path):
     # net crosses a bias track and no bias stub crosses a switching track.
 
     # switching PMOS row above the channel, the ramp's fixed load below it
+    # The restoring inverter and the steering logic end the PMOS row and start the NMOS row, so their
+    # tracks stay short. On 130 um tracks their wiring bowed the delay curve by 5 ps (schematic with the
+    # extracted loads).
     prow = Row(top, channel, "p", channel.top + 1.0, -1, 12.0)
-    prow.device("ramp", "in", "vdd", 48, 0.15, 12)
-    prow.device("rest", "ramp", "vdd", 4, 0.15)
-    prow.device("drive", "rest", "vdd", 2, 0.15)
-    prow.device("out", "drive", "vdd", 4, 0.15, 2)
-    prow.device("out_copy", "drive", "vdd", 1, 0.15)
+    for k in range(8):
+        prow.device(f"gate{k}", f"code{k}", "vdd", 0.84 if k < 5 else 2, 0.15)
     prow.device("pre_bar", "in", "vdd", 4, 0.15, 2)
     prow.device("pre", "pre_bar", "vdd", 24, 0.15, 8)
+    prow.device("ramp", "in", "vdd", 48, 0.15, 12)
     prow.device("pre_far_bar", "pre_far", "vdd", 2, 0.15)
     prow.device("en_mid", "pre_far_bar", "vdd", 6, 0.15, 2)
     prow.device("ramp_en", "out_copy", "en_mid", 6, 0.15, 2)
     prow.device("park_en", "ramp_en", "vdd", 3, 0.15)
     prow.device("park_en", "drive", "vdd", 3, 0.15)
-    for k in range(8):
-        prow.device(f"gate{k}", f"code{k}", "vdd", 0.84 if k < 5 else 2, 0.15)
+    prow.device("out_copy", "drive", "vdd", 4, 0.15, 2)
+    prow.device("out", "drive", "vdd", 4, 0.15, 2)
+    prow.device("drive", "rest", "vdd", 8, 0.15, 2)
+    prow.device("rest", "ramp", "vdd", 16, 0.15, 4)
     prow_far = prow.finish("vdd")
     ramp_end = core_mim(top, channel, "ramp", "vdd", 15.0, 27)
 
     # switching NMOS row below the channel, right of the PMOS row
     nrow = Row(top, channel, "n", channel.y0 - 1.0, 1, max(prow.x, ramp_end) + 2.0)
-    for k in range(8):
-        nrow.device(f"gate{k}", f"code{k}", "vss", 0.42 if k < 5 else 1, 0.15)
-    nrow.device("pre_bar", "in", "vss", 2, 0.15)
-    nrow.device("pre", "pre_bar", "vss", 12, 0.15, 4)
-    nrow.device("pre_far_bar", "pre_far", "vss", 1, 0.15)
-    nrow.device("ramp_en", "pre_far_bar", "vss", 1.5, 0.15)
+    nrow.device("rest", "ramp", "vss", 8, 0.15, 2)
+    nrow.device("drive", "rest", "vss", 4, 0.15, 2)
+    nrow.device("out", "drive", "vss", 2, 0.15)
+    nrow.device("out_copy", "drive", "vss", 2, 0.15)
     nrow.device("ramp_en", "out_copy", "vss", 1.5, 0.15)
+    nrow.device("ramp_en", "pre_far_bar", "vss", 1.5, 0.15)
+    nrow.device("pre_far_bar", "pre_far", "vss", 1, 0.15)
     nrow.device("park_en", "ramp_en", "pk_mid", 3, 0.15)
     nrow.device("pk_mid", "drive", "vss", 3, 0.15)
-    nrow.device("out_copy", "drive", "vss", 0.5, 0.15)
     nrow.device("ramp", "out_copy", "fin_mid", 2, 0.15)
     nrow.device("fin_mid", "pre", "vss", 2, 0.15)
-    nrow.device("rest", "ramp", "vss", 2, 0.15)
-    nrow.device("drive", "rest", "vss", 1, 0.15)
-    nrow.device("out", "drive", "vss", 2, 0.15)
+    nrow.device("pre_bar", "in", "vss", 2, 0.15)
+    nrow.device("pre", "pre_bar", "vss", 12, 0.15, 4)
+    for k in range(8):
+        nrow.device(f"gate{k}", f"code{k}", "vss", 0.42 if k < 5 else 1, 0.15)
     nrow.device("ramp", "ramp_en", "tail", 40, 0.15, 10)
     nrow.device("vdd", "park_en", "tail", 40, 0.15, 10)
     nrow.finish("vss")

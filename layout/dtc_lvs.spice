@@ -50,8 +50,8 @@ xnpfar pre_far_bar pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xpin ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96 $ ramp back at vdd well inside the low half
 xnin ramp ramp_en tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8
 xnpark vdd park_en tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8 $ same size as xnin, so tail does not move
-xpoc out_copy drive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnoc out_copy drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpoc out_copy drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
+xnoc out_copy drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ramp_en = pre and not out, park_en = not (ramp_en and ramp high)
 * park_en falls one stage after ramp_en rises, and rises one stage before it falls, so the two paths
@@ -75,10 +75,10 @@ xnfin2 fin_mid pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xcfix ramp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 
 * restoring inverter and output driver
-xprest rest ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnrest rest ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpdrv1 drive rest vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndrv1 drive rest vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprest rest ramp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32 $ 4x, so the drawn wiring on rest and drive does not bow the curve
+xnrest rest ramp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+xpdrv1 drive rest vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+xndrv1 drive rest vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 xpdrv2 out drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 xndrv2 out drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
