@@ -26,8 +26,8 @@ xref ref_in in vdd vss refbuf
 xclock in vss vss vdd vdd clk_logic sky130_fd_sc_hd__inv_2
 
 * code words
-* Each code holds for two cycles and only the second is measured, so a bias kick from the change of
-* code shows as the code's own error. The first code starts at cycle 4, after the bias has settled.
+* Each code holds for two cycles. The second gives the static curve, and its difference from the first
+* shows what a change of code leaves behind. The first code starts at cycle 4, after the bias has settled.
 * Every bit changes 0.3 ns after in falls. Codes in order: 0 1 15 16 31 32 63 64 127 128 191 192 254 255
 vcode0 code0_src vss pwl(0 0 110.3n 0 110.4n {vdd} 190.3n {vdd} 190.4n 0 230.3n 0 230.4n {vdd} 270.3n {vdd}
 + 270.4n 0 310.3n 0 310.4n {vdd} 350.3n {vdd} 350.4n 0 390.3n 0 390.4n {vdd} 430.3n {vdd} 430.4n 0 470.3n 0
@@ -85,6 +85,22 @@ meas tran delay192 trig v(in) val=half rise=27 targ v(out) val=half rise=27
 meas tran delay254 trig v(in) val=half rise=29 targ v(out) val=half rise=29
 meas tran delay255 trig v(in) val=half rise=31 targ v(out) val=half rise=31
 
+* the first cycle after each change of code
+meas tran first0 trig v(in) val=half rise=4 targ v(out) val=half rise=4
+meas tran first1 trig v(in) val=half rise=6 targ v(out) val=half rise=6
+meas tran first15 trig v(in) val=half rise=8 targ v(out) val=half rise=8
+meas tran first16 trig v(in) val=half rise=10 targ v(out) val=half rise=10
+meas tran first31 trig v(in) val=half rise=12 targ v(out) val=half rise=12
+meas tran first32 trig v(in) val=half rise=14 targ v(out) val=half rise=14
+meas tran first63 trig v(in) val=half rise=16 targ v(out) val=half rise=16
+meas tran first64 trig v(in) val=half rise=18 targ v(out) val=half rise=18
+meas tran first127 trig v(in) val=half rise=20 targ v(out) val=half rise=20
+meas tran first128 trig v(in) val=half rise=22 targ v(out) val=half rise=22
+meas tran first191 trig v(in) val=half rise=24 targ v(out) val=half rise=24
+meas tran first192 trig v(in) val=half rise=26 targ v(out) val=half rise=26
+meas tran first254 trig v(in) val=half rise=28 targ v(out) val=half rise=28
+meas tran first255 trig v(in) val=half rise=30 targ v(out) val=half rise=30
+
 * reset and steering edges in the code-0 cycle, whose in edge comes just after 100 ns
 meas tran pre_rise trig v(in) val=half rise=5 targ v(xdut.pre) val=half td=100n rise=1
 meas tran ramp_en_rise trig v(in) val=half rise=5 targ v(xdut.ramp_en) val=half td=100n rise=1
@@ -96,6 +112,8 @@ compose delays values $&delay0 $&delay1 $&delay15 $&delay16 $&delay31 $&delay32 
 let lsb = (delays[13] - delays[0]) / 255
 let inl = (delays - delays[0] - lsb * codes) * 1e12
 let peak = vecmax(abs(inl))
+compose firsts values $&first0 $&first1 $&first15 $&first16 $&first31 $&first32 $&first63 $&first64 $&first127 $&first128 $&first191 $&first192 $&first254 $&first255
+let change = vecmax(abs(firsts - delays)) * 1e12
 let range = (delays[13] - delays[0]) * 1e9
 let lsb_ps = lsb * 1e12
 let code0 = delays[0] * 1e9
@@ -108,6 +126,7 @@ echo "delay_code0_ns = $&code0"
 echo "delay_code255_ns = $&code255"
 echo "lsb_ps = $&lsb_ps"
 echo "inl_ps = $&peak"
+echo "code_change_ps = $&change"
 let inl0 = inl[0]
 echo "inl_code0_ps = $&inl0"
 let inl1 = inl[1]
