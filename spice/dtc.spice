@@ -124,19 +124,22 @@ xg5 code5 gate5 vdd vss dtc_gate_large
 xg6 code6 gate6 vdd vss dtc_gate_large
 xg7 code7 gate7 vdd vss dtc_gate_large
 
-* estimated wire loads
-cw_ramp ramp vss 24f $ top-plate net across the 255-unit array
-cw_tail tail vss 6f
-cw_mid mid vss 4f
-cw_nref nref vss 5f
-cw_vcas vcas vss 3f
-cw_pgate pgate vss 2f
-cw_rest rest vss 1f
-cw_drive drive vss 2f
-cw_out out vss 2f
-cw_enable ramp_en vss 3f
-cw_park park_en vss 3f
-cw_pre pre vss 10f $ reset line along the array
+* wire loads, from the drawn block's extraction (tt, parasitics "c")
+cw_ramp ramp vss 480f $ met4 bars over the array and the ramp track
+cw_tail tail vss 96f
+cw_mid mid vss 90f
+cw_nref nref vss 111f
+cw_vcas vcas vss 104f
+cw_pgate pgate vss 74f
+cw_rest rest vss 24f
+cw_drive drive vss 48f
+cw_out out vss 10f
+cw_copy out_copy vss 38f
+cw_enable ramp_en vss 48f
+cw_park park_en vss 32f
+cw_pre pre vss 444f $ reset lines under every row
+cw_pre_bar pre_bar vss 37f
+cw_far pre_far_bar vss 28f
 .ends
 
 * one unit, 2 um x 2 um (9.2 fF)
