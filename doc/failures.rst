@@ -207,6 +207,47 @@ Unit switches in the benches (layout)
    benches therefore keep the schematic with one switch and one reset a bit and its wire loads, and
    only the drawn block's own range deck runs on the extraction (about 35 s a corner).
 
+Open plates coupled to their neighbours (layout)
+   With 1.32 um between neighbouring bottom plates, Magic gave up to 0.152 fF between two plates. An
+   open plate floats during the ramp, so its load followed its neighbours' codes, and the static deck
+   on the extraction gave 55.8 ps of INL at tt, with a 43.5 ps step from code 127 to 128. A met3 fence
+   at vdd now stands between every two columns, which left at most 0.0075 fF a pair. The fence must
+   keep 1.34 um from every MIM, so the column pitch grew from 3.6 um to 5.1 um.
+
+Bias stubs across switching tracks (layout)
+   The bias PMOS sat in the middle of the PMOS row, and their met1 stubs to the pgate, nref and vcas
+   tracks crossed the code and gate tracks (5.5 to 8.4 fF from each bias net to switching nets). A
+   change of code kicked nref and pgate. The bias devices and capacitors now sit on their own side of
+   the channel, which no switching track reaches, and pgate has a 0.2 pF MIM to vdd beside nref's and
+   vcas's MIMs to vss.
+
+Plate reset released late (layout)
+   pre carried 338 fF of extracted wiring on a 6 um driver and rose 1.0 ns after in, while ramp_en,
+   taken from pre_bar, rose after 0.67 ns. The ramp then ran with some plates still held by their
+   resets. The reset drivers are now 4x, and the steering reads pre at the far end of its line through
+   an inverter, so ramp_en rises after the last reset is off and park_en follows ramp_en.
+
+Overlapping PMOS and NMOS rows (layout)
+   The first split floorplan put the switching NMOS row under the PMOS row. A PMOS stub down to a low
+   track and an NMOS stub up to a higher one then met on met1 in the same column, which shorted in to
+   every code input (LVS), and met3 stubs at the 0.51 um finger pitch would break met3 spacing. The
+   switching NMOS row now starts where the PMOS row ends, and the bias PMOS sit only above the legs,
+   whose stubs stop below the bias tracks.
+
+Slow restoring chain on long tracks (layout)
+   After the fence and the split floorplan the extracted INL was a smooth 9.6 ps bow at tt. rest,
+   drive and out_copy crossed the whole switching side and carried 34, 57 and 45 fF, and the
+   restoring inverter (4 um) slowed more on slow ramps than on fast ones. The restoring chain and the
+   steering logic now end the PMOS row and start the NMOS row, out_copy is 4x, and the restoring
+   inverter and its driver are 8x. With both at 4x the extracted INL at trim 0 was 4.64 ps at tt, and
+   the dtc bench on the folded extraction gave 5.38 ps at ff.
+
+Calibrated LSB just over the row at ss
+   With the 4x restoring chain the dtc bench at ss found trim 2 with G at 200.1, and its LSB of
+   8.329 ps missed the 8.3 ps row. Calibration takes the widest trim with G of at least 200, which at
+   600 MHz allows an LSB up to 8.33 ps, so a trim can land in that gap. Taking the schematic's wire
+   loads from the extraction moved ss to trim 3 (8.20 ps).
+
 PFD
 ---
 
