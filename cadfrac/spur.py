@@ -23,6 +23,11 @@ EDGE = 100e-12
 CODE_LATE = 0.3e-9
 
 # ring runs
+# 20 ps is 50 steps a cycle at 1 GHz, above the bands that compete for 800 MHz at the search tap.
+RING_STEP = 20e-12
+BAND_START = 8e-9
+BAND_SLOT = 9e-9
+BAND_SETTLE = 2.5e-9
 KVCO_STEP = 0.025
 KVCO_START = 2e-9
 KVCO_FIRST = 16e-9
@@ -37,7 +42,7 @@ SCAN_SETTLE = 1
 PROBE_SETTLE = 1
 PROBE_OFFSETS = (-25e-12, 25e-12)
 PROBE_CYCLES = 2
-SPUR_SETTLE = 3
+SPUR_SETTLE = 2
 SPUR_CYCLES = 2
 SAMPLE_BEFORE = 2e-9
 RUN_AFTER = 2.5e-9
@@ -90,6 +95,29 @@ def corner_loop(setup, band_hz, band, curve, taps):
                       dtc_lsb=nominal.dtc_lsb, dtc_delay0=nominal.dtc_delay0, taps=list(taps), corner=setup.corner)
 
 
+def band_deck(setup, level):
+    """The ring at the search tap through every band in turn, loaded as in the tuning runs."""
+    vdd = setup.vdd
+    points = {bit: [(0.0, 0.0)] for bit in range(3)}
+    for band in range(1, 8):
+        at = BAND_START + band * BAND_SLOT
+        for bit in range(3):
+            old, new = ((band - 1) >> bit) & 1, (band >> bit) & 1
+            points[bit] += [(at, vdd * old), (at + EDGE, vdd * new)]
+    stop = BAND_START + 8 * BAND_SLOT
+    band_nets = {f"band{bit}": f"band{bit}" for bit in range(3)}
+    lines = [f"* cadfrac spur bench: band frequencies at {level:.4f} V", f'.include "{setup.header}"',
+             f'.include "{setup.netlist}"', f"vsupply vdd 0 {vdd}",
+             f"vlevel level 0 {level:.6f}", "rlevel level vctrl 10",
+             loop_fit._driven("vco_en", "vco_en", [(0.0, 0.0), (KVCO_START, 0.0), (KVCO_START + EDGE, vdd)])]
+    lines += [loop_fit._driven(f"band{bit}", f"band{bit}", points[bit]) for bit in range(3)]
+    lines += [decks.ring(setup.text, "", "vctrl", band_nets, "vco_en"), decks.ring_loads(setup.text),
+              ".control", "set wr_singlescale", "set wr_vecnames", "save div_clk",
+              f"tran {RING_STEP:.3g} {stop:.4g} 0 {RING_STEP:.3g}", "wrdata band_scan.txt v(div_clk)", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def kvco_deck(setup, band, levels):
     """The ring at two control voltages, loaded as in the tuning runs. vctrl is driven through 10 ohm, so the
     current into the ring's control input shows as the drop across it."""
@@ -107,7 +135,8 @@ def kvco_deck(setup, band, levels):
     lines += [loop_fit._held(f"band{bit}", f"band{bit}", vdd * ((band >> bit) & 1)) for bit in range(3)]
     lines += [decks.ring(text, "", "vctrl", band_nets, "vco_en"), decks.ring_loads(text),
               ".control", "set wr_singlescale", "set wr_vecnames", "save level vctrl div_clk",
-              f"tran 10p {stop:.4e} 0 10p", "wrdata kvco.txt v(level) v(vctrl) v(div_clk)", "quit", ".endc", ".end"]
+              f"tran {RING_STEP:.3g} {stop:.4e} 0 {RING_STEP:.3g}", "wrdata kvco.txt v(level) v(vctrl) v(div_clk)",
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -149,9 +178,11 @@ def ring_stage(setup, report):
     except fit.FitError as error:
         raise BenchError(str(error)) from None
 
-    ngspice(setup, "band_scan.sp", loop_fit.band_deck(setup, taps[calibration.SEARCH_TAP]))
+    ngspice(setup, "band_scan.sp", band_deck(setup, taps[calibration.SEARCH_TAP]))
+    waves = waves_of(setup.folder / "band_scan.txt", ("div_clk",))
     try:
-        band_hz = loop_fit.band_frequencies(setup.folder / "band_scan.txt", vdd)
+        band_hz = loop_fit.slot_frequencies(waves["time"], waves["div_clk"], vdd, BAND_START, BAND_SLOT, 8,
+                                            BAND_SETTLE)
     except loop_fit.FitError as error:
         raise BenchError(str(error)) from None
     counts = [calibration.expected_count(frequency, calibration.BAND_CYCLES) for frequency in band_hz]
