@@ -12,7 +12,6 @@ from cadfrac import loop_fit
 from cadfrac import measure_spur as measure
 from cadfrac.edges import WaveformError, crossings, read_wrdata
 from cadfrac.model import calibration, decks, fit
-from cadfrac.model import loop as model_loop
 from cadfrac.model.fitted import FittedLoop
 from cadfrac.model.params import SPANS, LoopParams
 from cadfrac.model.spice import instance
@@ -118,6 +117,25 @@ def band_deck(setup, level):
     return "\n".join(lines) + "\n"
 
 
+def tap_and_trim(params, band):
+    """Tap and pump trim for 16.0 in the band that the scan's counts chose, by the logic's own steps.
+
+    The band is not chosen again from the curves, as calibration.calibrate would: read at the search tap,
+    the tuning curve can put a band that lies nearly halfway between two others on the other side.
+    Returns (tap, trim, ok), ok False when the trim lies beyond a rail and is held there.
+    """
+    word = calibration.channel_word(NINT, FRAC)
+    taps = params.taps
+    count = lambda tap, cycles: calibration.expected_count(params.frequency(taps[tap], band), cycles)
+    tap, ok = calibration.tap_search(lambda tap: count(tap, calibration.BAND_CYCLES), word)
+    if not ok:
+        raise BenchError(f"calibration fails at 16.0: band {band} does not reach 800 MHz at any tap")
+    low, high = calibration.kvco_taps(tap)
+    trim, ok = calibration.choose_trim(count(low, calibration.KVCO_CYCLES), count(high, calibration.KVCO_CYCLES),
+                                       high - low, word)
+    return tap, trim, ok
+
+
 def kvco_deck(setup, band, levels):
     """The ring at two control voltages, loaded as in the tuning runs. vctrl is driven through 10 ohm, so the
     current into the ring's control input shows as the drop across it."""
@@ -194,13 +212,9 @@ def ring_stage(setup, report):
     except fit.FitError as error:
         raise BenchError(str(error)) from None
     params = corner_loop(setup, band_hz, band, curve, taps)
-    found = model_loop.calibrate(params, NINT, FRAC)
-    if not model_loop.usable(found):
-        raise BenchError(f"calibration fails at 16.0: {found.reason}")
-    if found.band != band:
-        raise BenchError(f"calibration picks band {found.band} on the curve, but band {band} was measured")
-    if not found.ok:
-        print(f"spur: calibration flags {found.reason}; the bench runs with the trim held there", file=sys.stderr)
+    tap, trim, ok = tap_and_trim(params, band)
+    if not ok:
+        print(f"spur: the pump trim for 16.0 lies beyond its rail; the bench runs at trim {trim}", file=sys.stderr)
     guess = calibration.lock_voltage(params, band, target)
     if not math.isfinite(guess):
         raise BenchError(f"band {band} does not reach {target / 1e6:.0f} MHz inside the window")
@@ -215,11 +229,10 @@ def ring_stage(setup, report):
     if not gain < 0:
         raise BenchError(f"the ring speeds up as vctrl rises ({gain / 1e6:.1f} MHz/V)")
     vlock = levels[0] + (target - frequencies[0]) / gain
-    report += [("band", band), ("tap", found.tap), ("cp_trim", found.trim), ("vlock_v", vlock),
+    report += [("band", band), ("tap", tap), ("cp_trim", trim), ("cal_ok", int(ok)), ("vlock_v", vlock),
                ("kvco_mhz_per_v", gain / 1e6), ("ring_load_pf", load * 1e12), ("r1_kohm", r1 / 1e3),
                ("c1_pf", c1 * 1e12), ("c2_pf", c2 * 1e12)]
-    return dict(band=band, trim=found.trim, ok=found.ok, vlock=vlock, kvco=gain, load=load, c1=c1, c2=c2,
-                frequencies=frequencies)
+    return dict(band=band, trim=trim, vlock=vlock, kvco=gain, load=load, c1=c1, c2=c2)
 
 
 # detector, pump and filter
@@ -268,9 +281,10 @@ def detector_deck(setup, title, words, fb_starts, pfd_on, trim, load, vstart, ou
              f"vsupply vdd 0 {vdd}", "",
              "* reference through 50 ohm",
              f"vref ref_src 0 pwl({' '.join(points)})", "rref ref_src ref_in 50", "",
-             "* fb from the divider's output driver",
+             "* fb from the divider's output inverter, high for one output period as the divider's pulse is",
              f"vfb fb_src 0 pwl({_edge_points(fb_starts, vdd, 0.0, FB_WIDTH)})", "rfb fb_src fb_in 50",
-             instance("xfb_driver", "mmd_inv4", text, {"a": "fb_in", "y": "fb", "vdd": "vdd", "vss": "0"}), "", "* logic outputs through kit buffers"]
+             instance("xfb_driver", "mmd_inv4", text, {"a": "fb_in", "y": "fb", "vdd": "vdd", "vss": "0"}), "",
+             "* logic outputs through kit buffers"]
     for name, count, values in (("code", 8, codes), ("span", span_count, spans)):
         for bit in range(count):
             net = f"{name}{bit}"
@@ -480,7 +494,7 @@ def main():
         report += [("dtc_span", span), ("dtc_code", code), ("dtc_lsb_ps", lsb * 1e12)]
         offset, probe_ref = probe_stage(setup, ring, code, span, zero + code * lsb, lead, clock_start, report)
         spur_stage(setup, ring, code, span, offset, probe_ref, lead, report)
-    except (BenchError, measure.SpurError, calibration.CalibrationError, model_loop.LoopError, ValueError) as error:
+    except (BenchError, measure.SpurError, calibration.CalibrationError, ValueError) as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
     for name, value in report:

@@ -240,3 +240,50 @@ def test_waveform_files_that_are_missing_garbled_or_short_of_a_column_fail(tmp_p
     assert spur.waves_of(short, ("vctrl",))["vctrl"][1] == pytest.approx(0.61)
     with pytest.raises(spur.BenchError, match="vc1"):
         spur.waves_of(short, ("vctrl", "vc1"))
+
+
+def test_ring_figures_from_a_synthetic_kvco_run(tmp_path):
+    low, high, load = 0.60, 0.69, 0.3e-12
+    before, after = 820e6, 795e6
+    step = 1e-12
+    time = np.arange(0, spur.KVCO_FIRST + spur.KVCO_LEVEL + step / 2, step)
+    level = np.interp(time, [spur.KVCO_FIRST, spur.KVCO_FIRST + spur.EDGE], [low, high])
+    # vctrl follows through 10 ohm into the ring's capacitance
+    vctrl = np.empty_like(level)
+    vctrl[0] = low
+    for index in range(1, time.size):
+        vctrl[index] = vctrl[index - 1] + (level[index] - vctrl[index - 1]) * step / (10 * load)
+    phase = np.where(time < spur.KVCO_FIRST, before * time,
+                     before * spur.KVCO_FIRST + after * (time - spur.KVCO_FIRST))
+    clock = np.where((phase % 1.0) < 0.5, 1.8, 0.0)
+    path = tmp_path / "kvco.txt"
+    rows = "\n".join(f"{t:.6e} {a:.6f} {b:.6f} {c:.3f}" for t, a, b, c in zip(time, level, vctrl, clock))
+    path.write_text("time v(level) v(vctrl) v(div_clk)\n" + rows + "\n")
+
+    frequencies, measured = spur.kvco_figures(path, 1.8, (low, high))
+    assert frequencies[0] == pytest.approx(before, rel=1e-3)
+    assert frequencies[1] == pytest.approx(after, rel=1e-3)
+    assert measured == pytest.approx(load, rel=0.05)
+    assert kvco((low, high), frequencies) == pytest.approx((after - before) / (high - low), rel=0.05)
+
+    path.write_text("time v(level) v(vctrl)\n" + "\n".join(f"{t:.6e} 0.6 0.6" for t in time[:10]) + "\n")
+    with pytest.raises(spur.BenchError, match="div_clk"):
+        spur.kvco_figures(path, 1.8, (low, high))
+
+
+def test_tap_and_trim_keep_the_scanned_band():
+    # tuning curve and search-tap frequencies of a tt mismatch sample, whose band 5 reads 849.6 MHz in
+    # the scan but about 854 MHz on its curve, where band 4 would win
+    taps = list(np.linspace(0.359, 1.258, 32))
+    volts = [0.36, 0.45, 0.54, 0.63, 0.72, 0.81, 0.9, 0.99, 1.08, 1.17, 1.26]
+    hertz = [e * 1e6 for e in (968.4, 946.8, 923.9, 899.9, 875.0, 849.5, 823.8, 797.9, 771.8, 744.7, 717.0)]
+    scan = [e * 1e6 for e in (449.6, 515.4, 583.8, 661.5, 749.5, 849.6, 962.5, 1089.7)]
+    setup = type("Corner", (), {"vdd": 1.8, "temperature": 27.0, "corner": "tt"})
+    params = spur.corner_loop(setup, scan, 5, (volts, hertz), taps)
+    tap, trim, ok = spur.tap_and_trim(params, 5)
+    assert ok
+    # 800 MHz lies near 0.98 V on this curve, between taps 21 and 22
+    assert tap in (21, 22)
+    assert 0 <= trim <= 15
+    with pytest.raises(spur.BenchError):
+        spur.tap_and_trim(params, 4)
