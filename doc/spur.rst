@@ -11,13 +11,14 @@ the schematic blocks.
 Runs
 ----
 
-The bench runs seven decks in turn. The first five find the codes that calibration would set at the
+The bench runs eight decks in turn. The first six find the codes that calibration would set at the
 corner, and the ring's gain where it locks.
 
 #. The ladder's taps and the loop filter's R1, C1 and C2 (the model bench's decks).
-#. Every band at the search tap, and the chosen band's tuning curve across the window (the loop
-   bench's band scan and the model bench's tuning deck). The logic's own arithmetic from
-   ``cadfrac/model/calibration.py`` then gives the band, the tap and the pump trim for 16.0.
+#. Every band at the search tap, 9 ns each with a 20 ps step. The band comes from these counts, as
+   the sequencer's does.
+#. The chosen band's tuning curve across the window (the model bench's tuning deck). The logic's own
+   arithmetic from ``cadfrac/model/calibration.py`` gives the tap and the pump trim for 16.0 on it.
 #. The ring at the interpolated lock voltage plus and minus 0.025 VDD, with divbuf, outbuf and their
    loads. Kvco is the secant between the two levels, and the lock voltage is moved to where the ring
    runs at exactly 800 MHz. vctrl is driven through 10 ohm, so the charge that the running ring takes
@@ -27,9 +28,9 @@ corner, and the ring's gain where it locks.
    15.63 before scaling it to 16.0. On an integer channel the residue is zero, so the DTC code is G
    rounded. The same run times fb's driver.
 #. The lock search. The pump drives the real filter from the lock voltage with the calibrated trim,
-   and fb comes 25 ps early for two cycles and 25 ps late for two, around the ref_dtc edge that the
-   scan predicts.
-#. The spur run: three cycles to settle and two to measure, with fb at the lock offset.
+   and after one cycle fb comes 25 ps early for two cycles and 25 ps late for two, around the
+   ref_dtc edge that the scan predicts.
+#. The spur run: two cycles to settle and two to measure, with fb at the lock offset.
 
 In the last two runs the reference enters through 50 ohm with 100 ps edges and the kit refbuf, and
 fb comes from a 50 ohm source through the divider's own output inverter (``mmd_inv4``), high for one
