@@ -33,7 +33,7 @@ KVCO_FIRST = 16e-9
 KVCO_LEVEL = 8e-9
 KVCO_SETTLE = 2e-9
 
-# DTC scan: codes 255, 0, 255 at each span trim that the search from trim 8 can reach at 16.0
+# DTC scan: codes 255, 0, 255 at each span trim from the search's start (8) to the highest that a corner needs (12 at ss)
 SCAN_SPANS = (8, 9, 10, 11, 12)
 SCAN_SETTLE = 1
 
