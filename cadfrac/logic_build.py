@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PRESETS = ("nint", "frac", "band", "cptrim", "dtcspan", "g", "vtap")
-BENCH = ("release_ps", "hold_preset", "preload", "close_late")
+BENCH = ("release_ps", "hold_preset", "preload", "close_late", "out_at_release")
 
 
 class BuildError(RuntimeError):
@@ -23,17 +23,17 @@ def sources():
 
 
 def build(out, nint, frac, band=0, cptrim=8, dtcspan=0, g=0, vtap=0, release_ps=-1, hold_preset=0, preload=0,
-          close_late=0):
+          close_late=0, out_at_release=0):
     """Run iverilog and return the path of the compiled logic.
 
     release_ps >= 0 starts the ring and divider that long after a reference edge, hold_preset keeps the
     ladder off so that a run started in lock keeps its initial control voltages, preload forces the
-    registers instead of writing them over APB, and close_late holds the pump and detector off for that
-    many more logic cycles.
+    registers instead of writing them over APB, close_late holds the pump and detector off for that
+    many more logic cycles, and out_at_release enables the output buffer with the ring instead of at lock.
     """
     values = dict(nint=nint, frac=frac, band=band, cptrim=cptrim, dtcspan=dtcspan, g=g, vtap=vtap,
                   release_ps=release_ps, hold_preset=hold_preset, preload=preload,
-                  close_late=close_late)
+                  close_late=close_late, out_at_release=out_at_release)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     # ngspice lowers the case of sim_args, so the file name stays lower case
@@ -63,6 +63,7 @@ def main(argv=None):
     parser.add_argument("--hold-preset", type=int, default=0, help="1 keeps the ladder preset off")
     parser.add_argument("--preload", type=int, default=0, help="1 forces the registers instead of bus writes")
     parser.add_argument("--close-late", type=int, default=0, help="logic cycles that the pump and detector start late")
+    parser.add_argument("--out-at-release", type=int, default=0, help="1 enables the output buffer with the ring")
     args = parser.parse_args(argv)
     try:
         target = build(args.out, **{name: getattr(args, name) for name in PRESETS + BENCH})

@@ -93,26 +93,27 @@ def smooth_curve(volts, hertz, points=TABLE_POINTS):
     return curve, dense, curve(dense)
 
 
-def calibrate(params, band):
-    """The logic's codes on this corner's fits, and the lock voltage of the chosen band.
+def calibrate(params, band, channel=loop_fit.CHANNEL):
+    """The logic's codes at channel on this corner's fits, and the lock voltage of the chosen band.
 
     The sequencer stops with cal_fail when the pump trim or G reaches a rail. The bench then runs on with
     the code held at its rail, as the model does, so that the miss is measured; locked reads 0.
     """
-    found = model_loop.calibrate(params, NINT, FRAC)
+    found = model_loop.calibrate(params, *channel)
     if not model_loop.usable(found):
         raise BenchError(f"calibration fails: {found.reason}")
     if found.band != band:
         raise BenchError(f"calibration picks band {found.band} on the fitted curves, but band {band} was measured")
-    vlock = calibration.lock_voltage(params, found.band, calibration.frequency_of(NINT, FRAC))
+    vlock = calibration.lock_voltage(params, found.band, calibration.frequency_of(*channel))
     if not math.isfinite(vlock):
         raise BenchError(f"band {found.band} does not reach the channel inside the window")
     return found, vlock
 
 
-def hold_ratio():
+def hold_ratio(channel=loop_fit.CHANNEL):
     """The ratio that the logic holds on the divider while it waits to release it."""
-    return NINT + (FRAC != 0)
+    nint, frac = channel
+    return nint + (frac != 0)
 
 
 def first_code(cal):
@@ -224,14 +225,19 @@ STOPS = ("the loop closes before the fine alignment", "the fb edge is too early 
          "the fb edge is too late to align")
 
 
-def transistor(folder, setup, cal, vstart, plan, output):
+def transistor(folder, setup, cal, vstart, plan, output, channel=loop_fit.CHANNEL, deck_options=None,
+               logic_options=None):
+    """The whole PLL on transistors from the calibrated codes; deck_options and logic_options go to the
+    deck and the logic's build unchanged."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    logic_build.build(folder, nint=NINT, frac=FRAC, band=cal.band, cptrim=cal.trim, dtcspan=cal.span,
+    nint, frac = channel
+    logic_build.build(folder, nint=nint, frac=frac, band=cal.band, cptrim=cal.trim, dtcspan=cal.span,
                       g=cal.gain, vtap=cal.tap, release_ps=RELEASE_PS, hold_preset=1, preload=1,
-                      close_late=plan.close_late)
+                      close_late=plan.close_late, **(logic_options or {}))
     deck = loop_decks.transistor_deck(folder, setup.header, setup.netlist, setup.vdd,
-                                      calibration.frequency_of(NINT, FRAC), vstart, vstart, plan, output)
+                                      calibration.frequency_of(nint, frac), vstart, vstart, plan, output,
+                                      **(deck_options or {}))
     wall, log_text = ngspice(folder, output.replace(".txt", ".sp"), deck)
     found = {name: printed(log_text, name) for name in STEERED}
     if found["step_at_s"] is None:
@@ -299,23 +305,24 @@ def step_figures(path, vdd, step_at, model):
 
 # the bench
 
-def lock_point(setup, band, curve, target):
+def lock_point(setup, band, curve, target, channel=loop_fit.CHANNEL):
     """Lock voltage on the band's curve, and the lock-point deck's start figures there."""
     _, dense, dense_hz = curve
     vlock = float(np.interp(-target, -dense_hz, dense))
-    deck = loop_fit.start_deck(setup, band, vlock, hold_ratio(), 1 / (50 * target), target)
+    ratio = hold_ratio(channel)
+    deck = loop_fit.start_deck(setup, band, vlock, ratio, 1 / (50 * target), target)
     walls = setup.run({"start.sp": deck}, 1)
-    return vlock, loop_fit.start_figures(setup.folder / "start.txt", setup.vdd, hold_ratio()), walls
+    return vlock, loop_fit.start_figures(setup.folder / "start.txt", setup.vdd, ratio), walls
 
 
-def fits_and_codes(setup):
-    """Block fits, the lock-point deck and calibration: everything the two runs start from."""
-    target = calibration.frequency_of(NINT, FRAC)
+def fits_and_codes(setup, channel=loop_fit.CHANNEL):
+    """Block fits, the lock-point deck and calibration at channel: everything the transistor runs start from."""
+    target = calibration.frequency_of(*channel)
     started = time.monotonic()
     params, band, table, walls, point = loop_fit.first_fits(
-        setup, lambda band, curve: lock_point(setup, band, smooth_curve(*curve), target))
+        setup, lambda band, curve: lock_point(setup, band, smooth_curve(*curve), target, channel), channel)
     vguess, start, _ = point
-    cal, vlock = calibrate(params, band)
+    cal, vlock = calibrate(params, band, channel)
     # The start deck ran at the lock voltage of the smooth curve; the ring's own frequency there moves the
     # start voltage by the local Kvco.
     kvco = params.slope(vguess, cal.band)

@@ -162,16 +162,21 @@ def _instance(name, ports, subckt):
     return "\n".join(lines + [line])
 
 
-def top(title, header, netlist, core_file, core_name, vdd, reference, vctrl, vc1, klu):
+def top(title, header, netlist, core_file, core_name, vdd, reference, vctrl, vc1, klu, logic_file=LOGIC,
+        fabric_vdd="vdd"):
+    """The bench's top level. A fabric_vdd other than vdd gives the fabric's clock buffer its own supply."""
     core_ports = subckt_ports(Path(core_file).read_text(), core_name)
-    logic_ports = subckt_ports(LOGIC.read_text(), "logic")
+    logic_ports = subckt_ports(Path(logic_file).read_text(), "logic")
     lines = [f"* cadfrac loop bench: {title}", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{core_file}"', f'.include "{LOGIC}"', "",
+             f'.include "{core_file}"', f'.include "{logic_file}"', "",
              "* supply and reference", f"vsupply vdd 0 {vdd}"] + reference + [
              "", "* the PLL and its logic", _instance("xcore", core_ports, core_name),
              _instance("xlogic", logic_ports, "logic"), "",
-             "* fabric clock load", "xfabric clk_out 0 0 vdd vdd fabric_clk sky130_fd_sc_hd__buf_8",
-             "cfabric clk_out 0 50f", ""]
+             "* fabric clock load"]
+    if fabric_vdd != "vdd":
+        lines.append(f"vfabric {fabric_vdd} 0 {vdd}")
+    lines += [f"xfabric clk_out 0 0 {fabric_vdd} {fabric_vdd} fabric_clk sky130_fd_sc_hd__buf_8",
+              "cfabric clk_out 0 50f", ""]
     if klu:
         lines += ["* KLU cuts the transient's time by about a sixth on the whole loop.", ".option klu", ""]
     lines += [f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vc1:.6f}", ""]
@@ -253,11 +258,12 @@ def coarse_limit():
     return PERIOD / 2 - EDGE_S - 2 * ALIGN_MARGIN_S
 
 
-def transistor_deck(folder, header, netlist, vdd, f_vco, vctrl, vc1, schedule, output):
+def transistor_deck(folder, header, netlist, vdd, f_vco, vctrl, vc1, schedule, output, title="transistor run",
+                    core_file=CORE, core_name="cadfrac_core", logic_file=LOGIC, fabric_vdd="vdd", written=()):
     """The whole PLL on transistors. Its control script moves the reference by altering the pulse's delay
     while ref_in is low: once after the first fb edge so that later fb edges fall near their ref_dtc edges
     (coarse), once on the edge before the loop closes onto the measured error (fine), and once by the
-    step."""
+    step. written names more vectors to save and write, such as supply currents."""
     max_step = 1 / (50 * f_vco)
     half = vdd / 2
     words = reference_pulse(vdd)
@@ -267,11 +273,12 @@ def transistor_deck(folder, header, netlist, vdd, f_vco, vctrl, vc1, schedule, o
     aligned = schedule.align_edges > 0
     stop = base + (schedule.close_late + schedule.stop_cycles + 12) * PERIOD + 0.5e-6
     reference = [f"vref ref_src 0 pulse({pulse_text(words)})", "rref ref_src ref_in 50"]
-    lines = top("transistor run", header, netlist, CORE, "cadfrac_core", vdd, reference, vctrl, vc1, klu=True)
+    lines = top(title, header, netlist, core_file, core_name, vdd, reference, vctrl, vc1, klu=True,
+                logic_file=logic_file, fabric_vdd=fabric_vdd)
     pulse = lambda name: "alter @vref[pulse] = [ " + pulse_text(words[:2]) + f" $&{name} " + pulse_text(words[3:]) + " ]"
     # the pump and detector start at the detector edge 2 + close_late periods after the one that
     # latched the release
-    lines += [".control", XTRTOL, "set wr_singlescale", "set wr_vecnames", save_line(["xcore.mmd_clk"]),
+    lines += [".control", XTRTOL, "set wr_singlescale", "set wr_vecnames", save_line(["xcore.mmd_clk", *written]),
               "",
               "* release",
               f"stop when v(div_en) > {half}",
@@ -345,5 +352,5 @@ def transistor_deck(folder, header, netlist, vdd, f_vco, vctrl, vc1, schedule, o
               "stop when time > $&ending",
               "resume",
               "rusage time totiter tranpoints traniter",
-              write_line(output, ["v(xcore.mmd_clk)"]), "quit", ".endc", ".end"]
+              write_line(output, ["v(xcore.mmd_clk)", *written]), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

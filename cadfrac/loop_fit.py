@@ -152,8 +152,8 @@ def corner_params(setup, bands, band, curve, table, filter_values, taps):
                       dtc_delay0=table[0][0], taps=list(taps), corner=setup.corner)
 
 
-def first_fits(setup, after_curve):
-    """Bands, the chosen band's curve, DTC spans, filter and ladder, which calibration reads.
+def first_fits(setup, after_curve, channel=CHANNEL):
+    """Bands, the chosen band's curve, DTC spans, filter and ladder, which calibration reads at channel.
 
     The DTC scan is the longest deck, so it runs on its own while the ring decks run one after another:
     taps, bands at the measured search tap, the chosen band's curve, and then after_curve(band, (volts,
@@ -168,7 +168,7 @@ def first_fits(setup, after_curve):
         walls.update(setup.run({"band_scan.sp": band_deck(setup, taps[calibration.SEARCH_TAP])}, 1))
         bands = band_frequencies(folder / "band_scan.txt", setup.vdd)
         counts = [calibration.expected_count(frequency, calibration.BAND_CYCLES) for frequency in bands]
-        band = calibration.choose_band(counts, calibration.channel_word(*CHANNEL))
+        band = calibration.choose_band(counts, calibration.channel_word(*channel))
         walls.update(setup.run({"tuning.sp": setup.deck(decks.vco_tuning, [band])}, 1))
         curve = fit.tuning_curve(folder / decks.tuning_file(band), setup.vdd)
         return taps, bands, band, curve, after_curve(band, curve)

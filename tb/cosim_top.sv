@@ -13,7 +13,8 @@ module cosim_top #(
     parameter int RELEASE_PS  = -1,
     parameter int HOLD_PRESET = 0,
     parameter int PRELOAD     = 0,
-    parameter int CLOSE_LATE  = 0
+    parameter int CLOSE_LATE  = 0,
+    parameter int OUT_AT_RELEASE = 0
 ) (
     input  logic       clk_logic,
     input  logic       early,
@@ -44,7 +45,7 @@ module cosim_top #(
     logic [15:0] pwdata = '0;
     logic [15:0] prdata;
     logic        pready, pslverr;
-    logic        vco_en_logic, div_en_logic, preset_logic, ladder_en_logic, cp_en_logic, pfd_en_logic;
+    logic        vco_en_logic, div_en_logic, preset_logic, ladder_en_logic, cp_en_logic, pfd_en_logic, out_en_logic;
 
     cadfrac_logic dut (
         .clk_logic, .rst_n,
@@ -52,7 +53,7 @@ module cosim_top #(
         .early, .inwin, .div_toggle,
         .p, .ext, .code, .span, .band, .trim, .cp_en(cp_en_logic),
         .preset(preset_logic), .ladder_en(ladder_en_logic), .vtap,
-        .vco_en(vco_en_logic), .div_en(div_en_logic), .pfd_en(pfd_en_logic), .out_en, .locked
+        .vco_en(vco_en_logic), .div_en(div_en_logic), .pfd_en(pfd_en_logic), .out_en(out_en_logic), .locked
     );
 
     // Release on a reference edge
@@ -72,6 +73,10 @@ module cosim_top #(
 
     assign vco_en = RELEASE_PS < 0 ? vco_en_logic : vco_en_late;
     assign div_en = RELEASE_PS < 0 ? div_en_logic : div_en_late;
+
+    // The logic enables the output once it declares lock, 64 cycles in. A run started in lock that is
+    // shorter than that can enable it with the ring instead.
+    assign out_en = OUT_AT_RELEASE != 0 ? vco_en : out_en_logic;
 
     // A run started in lock keeps the control voltages of its initial condition, not the ladder tap.
     assign preset = HOLD_PRESET != 0 ? 1'b0 : preset_logic;
