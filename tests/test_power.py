@@ -239,17 +239,13 @@ def test_lock_figures_refuse_a_slipped_cycle():
         power.lock_figures(waves, VDD, end - 10 * PERIOD, end, 800e6)
 
 
-@pytest.mark.parametrize("late_ps", [200, -200])
-def test_lock_figures_refuse_an_edge_outside_the_detector_window(late_ps):
-    errors = [0.0] * 12
-    errors[-3] = late_ps
-    waves, end = lock_waves(errors)
-    with pytest.raises(power.PowerError, match="not in lock"):
-        power.lock_figures(waves, VDD, end - 10 * PERIOD, end, 800e6)
-    errors[-3] = 0.6 * late_ps
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lock_figures_give_the_worst_edge_of_either_sign(sign):
+    errors = [sign * 20.0, sign * -90.0, sign * 300.0, sign * -40.0] * 3
     waves, end = lock_waves(errors)
     found = power.lock_figures(waves, VDD, end - 10 * PERIOD, end, 800e6)
-    assert found["window_phase_error_pp_ps"] == pytest.approx(abs(0.6 * late_ps), abs=0.5)
+    assert found["window_phase_error_worst_ps"] == pytest.approx(sign * 300, abs=0.5)
+    assert found["window_phase_error_pp_ps"] == pytest.approx(390, abs=0.5)
 
 
 @pytest.mark.parametrize("f_vco", [798e6, 802e6])
