@@ -694,3 +694,25 @@ The loop bench at ff timed out in CI on a loaded machine
    tool's time-out, because a loaded machine runs CI at up to twice this machine's time; every bench
    is still held to 30 minutes a corner here. .ci/run now prints signoff's lines for the items that did
    not pass once more at its end, so that a shortened log keeps them.
+
+Power
+-----
+
+Output buffer off in a run started in lock
+   A first run at tt (outside signoff) showed outbuf at 0.14 mW and almost nothing in the fabric's
+   clock buffer. The logic raises out_en only once it declares lock, 64 cycles in, and the run is about
+   15 cycles long, so clk_out never toggled. The co-simulation wrapper now takes ``OUT_AT_RELEASE``,
+   which enables the output with the ring, and the power bench sets it. outbuf then draws 0.37 mW.
+
+Lock-point deck and whole PLL at different frequencies
+   In a trial outside signoff the ring in the whole PLL ran 0.75 % faster than in the lock-point deck
+   at the same vctrl (tt, band 5), and the loop was still pulling in when the run ended. The two decks
+   had read different ngspice start-up files, and the one without ``ngbehavior=hsa`` gave every ring
+   deck about 0.8 % less frequency. Under signoff both read the same file. A deck run by hand must use
+   signoff's ``.spiceinit``.
+
+DTC over its power budget
+   The DTC draws 2.67 mW at 16.0 against the plan's 0.3 mW (power bench, tt). Its starve current
+   never stops: 24 units of 42.5 uA plus the span trim's units are steered into vdd while the ramp is
+   parked, about 1.4 mA at span 9. Not changed, because the whole PLL takes 12.0 mW against the
+   specification's 22 mW.

@@ -79,3 +79,95 @@ Figures
      - alignment and the time the loop closed
    * - ``*_wall_min``
      - wall time of the fits, the run and the whole bench
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/cadfrac.toml power --corner CORNER --samples 0``
+on the schematic blocks. The power row is judged at tt alone, and ss and ff are run for reference.
+Every run held the two halves of its window within 0.1 % of each other.
+
+.. list-table:: Power at 16.0 (mW, schematic)
+   :header-rows: 1
+   :widths: 22 18 20 20 20
+
+   * - Share
+     - Plan's budget
+     - tt
+     - ss
+     - ff
+   * - vco
+     - 8
+     - 7.874
+     - 5.563
+     - 9.801
+   * - divbuf
+     - 1.5
+     - 0.092
+     - 0.087
+     - 0.100
+   * - outbuf
+     - 1.5
+     - 0.371
+     - 0.343
+     - 0.403
+   * - mmd
+     - 2
+     - 0.438
+     - 0.412
+     - 0.472
+   * - pfd
+     - 0.7 with cp
+     - 0.088
+     - 0.081
+     - 0.094
+   * - cp
+     - (with pfd)
+     - 0.414
+     - 0.369
+     - 0.482
+   * - dtc
+     - 0.3
+     - 2.672
+     - 2.762
+     - 2.794
+   * - refbuf
+     - 0.3
+     - 0.042
+     - 0.036
+     - 0.051
+   * - bias
+     - 0.2
+     - 0.037
+     - 0.035
+     - 0.039
+   * - buffers
+     - 0.5
+     - 0.002
+     - 0.002
+     - 0.002
+   * - ``power_mw``
+     - 15
+     - 12.031
+     - 9.690
+     - 14.237
+
+The row is met at tt with 12.0 mW against 22 mW. The DTC is the one block well over its budget,
+because its starve current runs all the time (see the design failures). The kit buffers draw almost
+nothing, because on an integer channel the codes and the divider's word do not change, so only the
+clock inverter and the buffer on clk_logic switch.
+
+Calibration picked band 4 at tt, 6 at ss and 2 at ff. The ring's mean frequency over the window was
+799.80, 799.41 and 799.69 MHz, and the phase error 116, 175 and 103 ps on average, still on its way
+back from the start-up excursion. At ss the frequency is 0.074 % off the channel, close to the
+bench's 0.1 % bound.
+
+Wall time
+---------
+
+The fits take 1.2 to 1.7 minutes, with the DTC scan beside the ring decks. The transistor run then
+takes 8.0 minutes at tt (13,089 time points over 0.32 us, 25 ps apart), so the bench took 9.2
+minutes at tt on a lightly loaded machine, and 10.3 at tt, 10.8 at ss and 12.4 at ff while other runs
+shared it. That is over the 8 minutes aimed at. The window's 10 cycles are nearly two thirds of the
+run, and the rest is the 37 ns before the logic releases the ring and the 79 ns of release, alignment
+and the late close.
