@@ -23,13 +23,13 @@ FABRIC = "i(vfabric)"
 FABRIC_VDD = "vdd_fabric"
 
 # Every share comes from a zero-volt source on the one supply, so the shares and the supply differ only
-# by the solver's current tolerance; a block left on vdd unmetered shows as a gap of its own size.
+# by the solver's current tolerance. A block left on vdd without an ammeter shows as a gap of its size.
 SHARE_TOLERANCE = 0.005
 
 WINDOW_CYCLES = 10
 FREQUENCY_TOLERANCE = 1e-3
 
-# transistor run, in detector edges from the one at which the loop closes
+# transistor run
 CLOSE_LATE = 2
 ALIGN_EDGES = 1
 STOP_CYCLES = WINDOW_CYCLES
