@@ -21,16 +21,23 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration whole, with its wall time; the verdict is signoff's last line.
-# One job more than the cores: signoff gives each of the three planted faults a third of the jobs, and
-# with three each a fault runs its three corners side by side instead of in two rounds.
+# Every configuration whole and side by side, each with its log and wall time; the verdict is signoff's
+# last line. One job more than the cores: signoff gives each of the main configuration's three planted
+# faults a third of the jobs, and with three each a fault runs its three corners side by side.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 signoff: $(VENV)/ready build/gds/dtc.gds
-	@status=0; for config in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
-	  echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # The drawn DTC, then its own configuration (DRC, LVS, extraction and its row).

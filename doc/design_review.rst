@@ -427,3 +427,112 @@ they are fixed.
      - Also judge the settling run's p-p over its 40 cycles with the transistor DTC, PFD and pump.
        Not done yet.
      - loop bench at every corner. Open.
+
+Review of the drawn DTC
+-----------------------
+
+The first drawing of the DTC was read against its schematic by a reader with no part in it, for
+matching, coupling onto the ramp node, and the supply and substrate return. The cases come from
+Magic's C-only extraction at tt, from short decks on the extracted netlist and the per-bit schematic,
+and from hand estimates where the extraction carries nothing (resistance, antennas). The extraction at
+ff, the temperatures, the calibrated trim, the model's spur with extracted INL, random MIM mismatch,
+electromigration, the package and the substrate network were not looked at in that reading. The
+layout was then mended for D-1 to D-3, and the static deck (``benches/dtc_static.sp``, 14 codes about
+every upper carry at span trim 0) was run on the extraction after each change. The open cases stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D-1
+     - Neighbouring bottom plates coupled (478 pairs, up to 0.152 fF a pair, 37.7 fF in all). An off
+       plate floats, so its load on the ramp depended on its neighbours' codes. Extracted static INL
+       +40 ps at code 128 against 1.4 ps on the schematic.
+     - high
+     - A met3 fence at vdd between every two columns (column pitch 3.6 to 5.1 um for the MIM
+       spacing rule). The largest pair fell to 0.0075 fF and all pairs to 3.2 fF.
+     - Static deck on the extraction in the DTC's configuration: peak INL 3.09, 1.47 and 4.65 ps at
+       tt, ss and ff (55.8, 51.6 and 53.6 ps as first drawn). The pair figures come from a script
+       over one extraction that CI does not run.
+   * - D-2
+     - met1 stubs to the pgate, nref and vcas tracks crossed the gate and code tracks, so a code
+       change kicked the bias (code 127 to 128 moved nref by -0.97 mV and pgate by +1.58 mV, an edge
+       68.7 ps off the end-point line). A periodic code sequence would make a spur.
+     - high
+     - Switching devices and tracks on the left, bias devices and the four bias tracks on the right,
+       and a 0.2 pF MIM from pgate to vdd. pgate and nref have no capacitance left to a switching
+       net, vcas 0.25 fF to park_en, which switches the same way every cycle.
+     - Static deck's ``code_change_ps`` (first cycle after a code change against the second): 0.55,
+       0.46 and 0.41 ps at tt, ss and ff. The dtc bench's code-order sweeps have not been run on the
+       extraction.
+   * - D-3
+     - The reset line pre carried 338 fF on a driver sized for 150 fF, so pre rose 1.00 ns after in
+       and the ramp started with the resets still on. Code-0 delay 4.15 ns against 2.63 ns.
+     - high
+     - pre and pre_bar drivers 4x, ramp_en and park_en taken from an inverter at the far end of pre,
+       restoring inverter and its driver 8x and out_copy 4x.
+     - Static deck: pre rises 0.33 ns after in, the ramp starts at 0.79 ns, code-0 delay 3.64 ns at
+       tt.
+   * - D-4
+     - The extracted code-255 delay at ss was 7.18 ns, which left less than nothing of the 10 ns
+       before clk_logic samples early and inwin (about 3 ns to settle).
+     - high
+     - D-3's fix. It is now 6.27 ns at trim 0 on the extraction, about 0.7 ns of margin.
+     - Static deck at ss. The calibrated trim on the extraction and a loop run on it are not done.
+       Open.
+   * - D-5
+     - The extracted LSB at trim 0 is above the schematic's (now 8.56, 9.42 and 7.34 ps at tt, ss and
+       ff), so calibration needs a higher trim at ss.
+     - medium
+     - None yet.
+     - Static deck. No trim scan on the extraction yet. Open.
+   * - D-6
+     - The array's vdd comes through one 0.5 um met3 bar and long rails, so its IR drop depends on
+       the code. The per-bit schematic with 10 and 40 ohm in the array's vdd gave INL 2.5 and 8.1 ps.
+     - medium
+     - A wide bar or a met5 grid from both sides and an own array supply. Not done.
+     - Hand estimate and a per-bit schematic deck in the review. The extraction is C only, so no bench
+       sees it. Open.
+   * - D-7
+     - The recharge at in's falling edge draws 3.79 mA peak and the block has no decoupling.
+     - medium
+     - Local MOS or MIM decoupling. Not done.
+     - No bench yet. Open.
+   * - D-8
+     - One substrate tie at the NMOS row, far from the array, which has no p-tap while the off plates
+       swing about 1.6 V a ramp.
+     - medium
+     - Tap strips now run on both NMOS rows. The array still has no p-tap.
+     - No bench carries a substrate network. Open.
+   * - D-9
+     - The row gate lines of bits 0 to 4 reach one small gate on long met2 before met3 joins them
+       (side-wall ratio about 598 against 400, hand estimate). The lines are longer at the new pitch.
+     - medium
+     - An antenna diode on each line, or an earlier join. Not done.
+     - No antenna check has been run. Open.
+   * - D-10
+     - The ramp couples to gate0 (16.3 fF), tail, pre and the code lines, and pre rising during the
+       ramp lifted it by 7 mV.
+     - low
+     - D-3's fix: pre now rises before the ramp starts. The ramp still carries 19 fF to gate0 and
+       10 fF to code7, which hold still while it runs.
+     - Static deck.
+   * - D-11
+     - The spur rows must use the extracted INL, but the extraction ran only codes 0 and 255.
+     - high
+     - The static deck now runs 14 codes on the extraction. The main configuration's benches still
+       simulate the schematic (with wire loads from the drawing), so the model's spur uses the
+       schematic INL.
+     - Static deck in the DTC's configuration. The extracted DTC in the main benches is open.
+   * - D-12
+     - Matching of units and bits: every plate carries 0.51 to 0.59 fF to the ramp and 0.64 to
+       0.75 fF to vdd, each bit's centroid is at the array's centre, and 68 dummies ring it.
+     - none
+     - None needed.
+     - ``tests/test_layout_dtc.py`` (unit counts and centroids).
