@@ -438,8 +438,9 @@ and from hand estimates where the extraction carries nothing (resistance, antenn
 ff, the temperatures, the calibrated trim, the model's spur with extracted INL, random MIM mismatch,
 electromigration, the package and the substrate network were not looked at in that reading. The
 layout was then mended for D-1 to D-3, and the static deck (``benches/dtc_static.sp``, 14 codes about
-every upper carry at span trim 0) was run on the extraction after each change. The open cases stand in
-``signoff/pending``.
+every upper carry at span trim 0) was run on the extraction after each change. The fixes are in the
+drawing and its LVS netlist, and not yet in the schematic that the main configuration's benches
+simulate. The open cases stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -527,8 +528,8 @@ every upper carry at span trim 0) was run on the extraction after each change. T
      - The spur rows must use the extracted INL, but the extraction ran only codes 0 and 255.
      - high
      - The static deck now runs 14 codes on the extraction. The main configuration's benches still
-       simulate the schematic (with wire loads from the drawing), so the model's spur uses the
-       schematic INL.
+       simulate the schematic from before the fixes of D-1 to D-3, with its estimated wire loads, so
+       the model's spur uses that schematic's INL.
      - Static deck in the DTC's configuration. The extracted DTC in the main benches is open.
    * - D-12
      - Matching of units and bits: every plate carries 0.51 to 0.59 fF to the ramp and 0.64 to

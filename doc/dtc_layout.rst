@@ -73,20 +73,33 @@ Schematics
 LVS compares the layout with ``layout/dtc_lvs.spice``, the same block unit by unit and without wire
 loads. The benches of the main configuration simulate ``spice/dtc.spice``, with one switch and one
 reset a bit, because 510 unit switches cost about ten times the dtc bench's time and the extracted
-netlist tripped KLU in that bench. A test keeps the two netlists to the same devices and sizes.
+netlist tripped KLU in that bench.
 
-The wire loads of ``spice/dtc.spice`` are the extracted ones of the drawn block at tt, rounded to
-1 fF, taken from the drawing with the 4x restoring chain. The 8x drawing adds 9 fF to rest, 4 fF to
-drive and 2 fF to the ramp. The units' own plate loads are still the schematic's estimates (0.8 fF to
-vss), while the drawing gives every plate 0.57 fF to the ramp besides, which makes the extracted span
-about 4 % longer.
+The two netlists differ for now. The drawing carries the fixes below (4x reset drivers, an inverter
+at the far end of pre, pgate's decoupling and an 8x restoring chain), and ``spice/dtc.spice`` still
+holds the block as it was before them, with its estimated wire loads. A test compares the two
+netlists device by device, and it stands as a listed miss until they are equal again.
 
-With these loads the static deck on the schematic gives a code-0 delay of 3.59 ns at tt (2.66 ns
-with the old estimates, 3.64 ns extracted), a range of 2.093 ns (2.182 ns extracted) and 0.63 ps of
-INL (3.09 ps extracted). The longest delay that the dtc bench sees grew from 4.69 ns to 5.69 ns at
-tt and from 5.01 ns to 6.07 ns at ss.
+We ran a per-bit copy of the drawn block, with the wire loads extracted from the drawing with the 4x
+restoring chain (rounded to 1 fF), in the main configuration's benches. The 8x drawing adds 9 fF to
+rest, 4 fF to drive and 2 fF to the ramp. The units' own plate loads stayed at the schematic's
+estimates (0.8 fF to vss), while the drawing gives every plate 0.57 fF to the ramp besides, which makes
+the extracted span about 4 % longer. With these loads the static deck gives a code-0 delay of 3.59 ns
+at tt (2.66 ns with the old estimates, 3.64 ns extracted), a range of 2.093 ns (2.182 ns extracted)
+and 0.63 ps of INL (3.09 ps extracted). The longest delay that the dtc bench sees grew from 4.69 ns
+to 5.69 ns at tt and from 5.01 ns to 6.07 ns at ss.
 
-.. list-table:: dtc bench on the schematic (``signoff sim signoff/cadfrac.toml dtc --samples 0``)
+The dtc bench met its rows with that copy (table below), but two other benches did not hold. The loop
+bench's settling run at tt missed lock (161 ps at the start of its window, against 150 ps), because
+its release delay is fixed at 2 ns and the first fb edge now comes about 1 ns before ref_dtc, where it
+came 165 ps before with the old block. The model bench's third mismatch sample at tt gave a
+fractional spur of -24.4 dBc at 12.00002 (at most -30; -31.6 dBc with the old block). There
+calibration took G = 244.72 at span 8 from the trim scan, while the curve that the model runs gave
+an LSB of 7.22 ps, which needs G = 230.8. The scan and the curve are measured on different copies of
+the DTC in different decks, which under mismatch are different devices. Both come from how the benches
+use the block, and the copy goes into ``spice/dtc.spice`` once they are mended and the rows hold.
+
+.. list-table:: dtc bench on the per-bit copy of the drawn block (``signoff sim signoff/cadfrac.toml dtc --samples 0``)
    :header-rows: 1
 
    * - Figure
@@ -270,9 +283,9 @@ nref nor pgate has any extracted coupling to a switching net now (5.5 fF and 8.4
 0.25 fF to park_en, which switches the same way every cycle, so that kick does not depend on the
 code.
 
-The ramp's wiring is 0.48 pF, which the schematic carried as 24 fF until its loads were taken from this
-extraction. The ramp starts 0.79 ns after in on the extraction (0.70 ns on the schematic with the
-extracted loads of the 4x drawing), because the 0.44 pF reset line and the inverter at its far end lie
+The ramp's wiring is 0.48 pF, which the benches' schematic still carries as 24 fF. The ramp starts
+0.79 ns after in on the extraction (0.70 ns on the per-bit copy with the extracted loads of the 4x
+drawing), because the 0.44 pF reset line and the inverter at its far end lie
 in that path.
 
 The dtc bench on the folded extraction

@@ -245,8 +245,19 @@ Slow restoring chain on long tracks (layout)
 Calibrated LSB just over the row at ss
    With the 4x restoring chain the dtc bench at ss found trim 2 with G at 200.1, and its LSB of
    8.329 ps missed the 8.3 ps row. Calibration takes the widest trim with G of at least 200, which at
-   600 MHz allows an LSB up to 8.33 ps, so a trim can land in that gap. Taking the schematic's wire
-   loads from the extraction moved ss to trim 3 (8.20 ps).
+   600 MHz allows an LSB up to 8.33 ps, so a trim can land in that gap. On a per-bit copy of the drawn
+   block with the extracted wire loads, ss moved to trim 3 (8.20 ps).
+
+The drawn block's fixes in the other benches
+   The per-bit copy of the drawn block (4x reset drivers, far-end inverter on pre, pgate decoupling, 8x
+   restoring chain, extracted wire loads) delays every code by about 1 ns more. In the loop bench at tt
+   the settling run, whose release is fixed 2 ns after a reference edge, then started with fb about
+   1 ns early instead of 165 ps, and was still 161 ps off at the start of its window (lock needs
+   150 ps). In the model bench the third mismatch sample at tt gave -24.4 dBc at 12.00002, because
+   calibration took the LSB of span 8 from the trim scan's copy of the DTC (G = 244.72) while the
+   model ran the curve of another copy in another deck (LSB 7.22 ps, G = 230.8), and under mismatch the
+   two copies differ. The benches therefore keep the old schematic until the settling run's release
+   follows the DTC's measured delay and the model takes a span's LSB and curve from one copy.
 
 PFD
 ---

@@ -5,7 +5,6 @@
 * The legs hang on a local diode rather than on nbias, which the pump and the detector share.
 xnmir pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the bias block's 10 uA diode
 xpref pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=17.16 ps=33.16 $ l=2 for matching and output resistance
-xcpg pgate vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds pgate to vdd against kicks from the switching nets
 xpnref nref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=18.56 as=18.56 pd=68.64 ps=84.64 $ 40 uA
 xnref nref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 uA, 1/gm about 2.5 kohm
 xcref nref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF beside 2 pF of leg gates
@@ -30,15 +29,10 @@ xnspan3sw mid span3 drain_span3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=
 xncas tail vcas mid vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=40 ad=46.4 as=46.4 pd=183.2 ps=191.2 $ 10 uA/um at the top trim
 
 * reset drive, a buffered copy of in
-xppre1 pre_bar in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16 $ drives the 4x stage below
-xnpre1 pre_bar in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xppre2 pre pre_bar vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8 ad=6.96 as=6.96 pd=28.64 ps=34.64 $ 0.5 pF of reset gates and line in about 150 ps
-xnpre2 pre pre_bar vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=3.48 as=3.48 pd=14.32 ps=20.32
-
-* The ramp may start only once every plate reset is off, so the steering reads pre where its line ends,
-* past the last unit of the array.
-xppfar pre_far_bar pre vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnpfar pre_far_bar pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppre1 pre_bar in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnpre1 pre_bar in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xppre2 pre pre_bar vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=13.16 $ 0.15 pF of reset gates in about 100 ps
+xnpre2 pre pre_bar vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ramp precharge and current steering
 * The starve current never stops. It runs into the ramp from the rising edge of in until out rises, and
@@ -47,19 +41,19 @@ xnpfar pre_far_bar pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xpin ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=54.96 ps=62.96 $ ramp back at vdd well inside the low half
 xnin ramp ramp_en tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8
 xnpark vdd park_en tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=45.8 ps=53.8 $ same size as xnin, so tail does not move
-xpoc out_copy drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
-xnoc out_copy drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpoc out_copy drive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnoc out_copy drive vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ramp_en = pre and not out, park_en = not (ramp_en and ramp high)
+* ramp_en = in and not out, park_en = not (in and ramp high)
 * park_en falls one stage after ramp_en rises, and rises one stage before it falls, so the two paths
 * overlap and tail never floats.
-xpen1 en_mid pre_far_bar vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=13.16
+xpen1 en_mid pre_bar vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=13.16
 xpen2 ramp_en out_copy en_mid vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=7.16 ps=13.16
-xnen1 ramp_en pre_far_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnen1 ramp_en pre_bar vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xnen2 ramp_en out_copy vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xppk1 park_en ramp_en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xppk1 park_en pre vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xppk2 park_en drive vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnpk1 park_en ramp_en pk_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnpk1 park_en pre pk_mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnpk2 pk_mid drive vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ramp pulled to vss once out is high, so the restoring inverter never rests near its threshold
@@ -72,10 +66,10 @@ xnfin2 fin_mid pre vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xcfix ramp vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ 1.5 pF
 
 * restoring inverter and output driver
-xprest rest ramp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=36.64 ps=44.64 $ 8x, so the drawn wiring on rest and drive does not bow the curve
-xnrest rest ramp vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-xpdrv1 drive rest vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=18.32 ps=26.32
-xndrv1 drive rest vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+xprest rest ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnrest rest ramp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdrv1 drive rest vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndrv1 drive rest vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdrv2 out drive vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=5.16 ps=9.16
 xndrv2 out drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -124,22 +118,19 @@ xg5 code5 gate5 vdd vss dtc_gate_large
 xg6 code6 gate6 vdd vss dtc_gate_large
 xg7 code7 gate7 vdd vss dtc_gate_large
 
-* wire loads, from the drawn block's extraction (tt, parasitics "c")
-cw_ramp ramp vss 480f $ met4 bars over the array and the ramp track
-cw_tail tail vss 96f
-cw_mid mid vss 90f
-cw_nref nref vss 111f
-cw_vcas vcas vss 104f
-cw_pgate pgate vss 74f
-cw_rest rest vss 24f
-cw_drive drive vss 48f
-cw_out out vss 10f
-cw_copy out_copy vss 38f
-cw_enable ramp_en vss 48f
-cw_park park_en vss 32f
-cw_pre pre vss 444f $ reset lines under every row
-cw_pre_bar pre_bar vss 37f
-cw_far pre_far_bar vss 28f
+* estimated wire loads
+cw_ramp ramp vss 24f $ top-plate net across the 255-unit array
+cw_tail tail vss 6f
+cw_mid mid vss 4f
+cw_nref nref vss 5f
+cw_vcas vcas vss 3f
+cw_pgate pgate vss 2f
+cw_rest rest vss 1f
+cw_drive drive vss 2f
+cw_out out vss 2f
+cw_enable ramp_en vss 3f
+cw_park park_en vss 3f
+cw_pre pre vss 10f $ reset line along the array
 .ends
 
 * one unit, 2 um x 2 um (9.2 fF)

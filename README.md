@@ -10,9 +10,11 @@ voltage, trims the pump for the measured Kvco, sets the DTC's span and gain, and
 with sign-data LMS. A standby keeps every code, so a wake needs no new search. Every circuit is
 hand-written SPICE on the kit's devices, and the logic is SystemVerilog.
 
-Every block exists in transistors, and the loop model is fitted to them at each corner. The DTC is
-not drawn yet, the standby path is built in the logic but not yet on transistors, and the rows still
-missed are listed in `signoff/pending` with their best figures.
+Every block exists in transistors, and the loop model is fitted to them at each corner. The DTC, whose
+capacitance sets the fractional spurs, is drawn (`layout/dtc.py`) and passes its own configuration on
+the extracted layout, but the loop's benches still simulate its schematic from before the drawing's
+fixes. The standby path is built in the logic but not yet on transistors, and the rows still missed
+are listed in `signoff/pending` with their best figures.
 
 ## Block diagram
 
@@ -150,11 +152,12 @@ The tests run the measurement and logic tests, and then `signoff run` on every c
 
     make check
 
-One bench at one corner runs as `make vco CORNER=ss` (also dtc, pfd, cp, mmd and model). `make
-loop-split CORNER=ff` runs the loop bench as CI runs it, `make logic` the cocotb bench of the logic,
-and `python -m cadfrac.model --n 13.37 --spurs` the model alone, printing the spectrum and the
-jitter budget. `make tables` writes the gm/ID and delay tables of the kit's devices to
-`build/tables` (they are built, not committed).
+One bench at one corner runs as `make vco CORNER=ss` (also dtc, pfd, cp, mmd and model). `make loop-
+split CORNER=ff` runs the loop bench as CI runs it, `make logic` the cocotb bench of the logic, `make
+dtc-gds` draws the DTC into `build/gds/dtc.gds` and runs its configuration (DRC, LVS, extraction and
+the static deck), and `python -m cadfrac.model --n 13.37 --spurs` the model alone, printing the
+spectrum and the jitter budget. `make tables` writes the gm/ID and delay tables of the kit's devices
+to `build/tables` (they are built, not committed).
 
 ## Layout of the repository
 
@@ -164,7 +167,8 @@ jitter budget. `make tables` writes the gm/ID and delay tables of the kit's devi
 | benches/ | ngspice decks of the block benches, the loop presets, the behavioural loop |
 | rtl/, tb/ | the logic and its co-simulation wrapper |
 | cadfrac/ | bench runners, measurements, plots, the table generator |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the drawing script of the DTC and its unit-by-unit LVS schematic |
+| signoff/ | the sign-off configurations (the PLL, the drawn DTC), the locked limits and the pending list |
 | tests/ | pytest tests of every measurement and of the logic |
 | doc/ | design review, design failures, attempts at missed rows, plots |
 
