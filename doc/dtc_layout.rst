@@ -99,7 +99,7 @@ an LSB of 7.22 ps, which needs G = 230.8. The scan and the curve are measured on
 the DTC in different decks, which under mismatch are different devices. Both come from how the benches
 use the block, and the copy goes into ``spice/dtc.spice`` once they are mended and the rows hold.
 
-.. list-table:: dtc bench on the per-bit copy of the drawn block (``signoff sim signoff/cadfrac.toml dtc --samples 0``)
+.. list-table:: dtc bench on the per-bit copy of the drawn block at commit 6779355 (``signoff sim signoff/cadfrac.toml dtc --samples 0``)
    :header-rows: 1
 
    * - Figure
