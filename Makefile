@@ -22,9 +22,9 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration whole and side by side, each with its log and wall time; the verdict is signoff's
-# last line. One job more than the cores: signoff gives each of the main configuration's three planted
-# faults a third of the jobs, and with three each a fault runs its three corners side by side.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# last line. SIGNOFF_JOBS lets every run of the main configuration start at once (it has 34), so the
+# loop's runs are not held back behind the rows before them.
+SIGNOFF_JOBS ?= 36
 
 signoff: $(VENV)/ready build/gds/dtc.gds
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
