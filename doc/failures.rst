@@ -586,6 +586,21 @@ Transistor run over its time budget on the new blocks
    after the step instead of 25, and a settling run of 1.85 us instead of 2.5 us (the 2.5 us run took
    1036 s over 49709 points at tt).
 
+Loop bench on CI's critical path
+   In CI the loop bench at ff ran 26.6 minutes and ended last, with its transistor run (22.4 minutes)
+   setting that time. A looser step limit did not pay. At 1/25 of a ring period the transistor run took
+   19,715 time points instead of 26,507, but 10.4 iterations a point instead of 6.2, and its analysis
+   still took 1,298 s. The ring then ran off the frequency that the lock-point deck had measured, and the
+   11 edges before the step read 37.9 ps p-p with a mean of 149 ps (ff, the CI run's deck with only the
+   limit changed). A tighter limit did not pay either, because the lock-point deck took 108 s at 1/50 of
+   a period, 110 s at 1/75 and 149 s at 1/100. Device bypass halved the transistor run (644 s of
+   analysis at ff), but with the lock-point deck under bypass too the ring ran 1.0 MHz faster, its kick
+   fit fell from 107 to 70 ps, and the bench read 64.7 ps p-p before the step and 19.8 % model error at
+   ff. Bypass is therefore used in the settling run alone. There it took 366 s of analysis at ff
+   instead of 617 s over the same 38,200 time points, and single ref_dtc edges moved by up to 6 ps, so
+   the judged window read 111.9 ps p-p (worst 115.0 ps) instead of 126.5 ps (worst 124.6 ps). The
+   bench's wall time is set by the transistor run and does not change.
+
 Logic sequencer, LMS and standby
 --------------------------------
 
