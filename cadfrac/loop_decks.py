@@ -162,15 +162,8 @@ def _instance(name, ports, subckt):
     return "\n".join(lines + [line])
 
 
-# Device bypass skips a device whose terminal voltages have not moved since the last iteration. It cuts
-# the settling run to about 0.6 of its time but moves single DTC edges by up to 6 ps. On a transistor
-# ring it moved the frequency by 1 MHz and the error before the step past 60 ps (ff), so only the
-# settling run, which has no ring and is judged against 150 ps, uses it.
-BYPASS = ".option bypass=1"
-
-
 def top(title, header, netlist, core_file, core_name, vdd, reference, vctrl, vc1, klu, logic_file=LOGIC,
-        fabric_vdd="vdd", bypass=False):
+        fabric_vdd="vdd"):
     """The bench's top level. A fabric_vdd other than vdd gives the fabric's clock buffer its own supply."""
     core_ports = subckt_ports(Path(core_file).read_text(), core_name)
     logic_ports = subckt_ports(Path(logic_file).read_text(), "logic")
@@ -186,8 +179,6 @@ def top(title, header, netlist, core_file, core_name, vdd, reference, vctrl, vc1
               "cfabric clk_out 0 50f", ""]
     if klu:
         lines += ["* KLU cuts the transient's time by about a sixth on the whole loop.", ".option klu", ""]
-    if bypass:
-        lines += [BYPASS, ""]
     lines += [f".ic v(xcore.vctrl)={vctrl:.6f} v(xcore.vc1)={vc1:.6f}", ""]
     return lines
 
@@ -215,7 +206,7 @@ def settling_deck(folder, header, netlist, vdd, fit, vctrl, vc1, stop, step_at, 
                     phase_ring_divider(vdd, fit["volts"], fit["hertz"], fit["divider_delay"], fit["first_ratio"]))
     reference = [f"vref ref_src 0 pwl({reference_pwl(vdd, stop, step_at, step)})", "rref ref_src ref_in 50"]
     lines = top("settling run, phase-domain ring and divider", header, netlist, core, "cadfrac_core_phase", vdd,
-                reference, vctrl, vc1, klu=True, bypass=True)
+                reference, vctrl, vc1, klu=True)
     # The settling run keeps the tight trtol that XSPICE sets: with nothing at the ring's rate to hold the
     # step down, trtol=7 let a step cross a detector edge, and the pump stayed on for a whole cycle.
     lines += [".control", "set wr_singlescale", "set wr_vecnames", save_line(),

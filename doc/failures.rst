@@ -596,10 +596,12 @@ Loop bench on CI's critical path
    a period, 110 s at 1/75 and 149 s at 1/100. Device bypass halved the transistor run (644 s of
    analysis at ff), but with the lock-point deck under bypass too the ring ran 1.0 MHz faster, its kick
    fit fell from 107 to 70 ps, and the bench read 64.7 ps p-p before the step and 19.8 % model error at
-   ff. Bypass is therefore used in the settling run alone. There it took 366 s of analysis at ff
-   instead of 617 s over the same 38,200 time points, and single ref_dtc edges moved by up to 6 ps, so
-   the judged window read 111.9 ps p-p (worst 115.0 ps) instead of 126.5 ps (worst 124.6 ps). The
-   bench's wall time is set by the transistor run and does not change.
+   ff. In the settling run alone bypass took 366 s of analysis at ff instead of 617 s over the same
+   38,200 time points, moved single ref_dtc edges by up to 6 ps, and still held lock (111.9 ps p-p
+   against 126.5 ps). At tt it held lock as well (104.2 ps p-p against 99.5 ps, 6.5 minutes). At ss,
+   however, fb slipped by 5 to 10 ns in the first reference cycles after release, vctrl ended 28 mV
+   below C1, and the window read 979 ps p-p, so locked read 0. Bypass is therefore used nowhere in the
+   loop bench, and its time is still set by the transistor run.
 
 Logic sequencer, LMS and standby
 --------------------------------

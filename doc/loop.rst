@@ -54,12 +54,6 @@ ring and divider released 2 ns after a reference edge. A 1 ns step is applied at
 is judged over the last 40 reference cycles, which must start at least 0.6 us after the step and end
 at the end of the run (1.85 us). It runs beside the transistor run.
 
-The settling run alone uses device bypass, which skips the evaluation of a device whose terminals
-have not moved. That saves about 40 % of its time at the same time points, and moves single ref_dtc
-edges by up to 6 ps, which is small against the 150 ps that lock allows. The lock-point deck and
-the transistor run keep bypass off, because on the transistor ring it shifts the frequency and the
-phase error before the step, as described under Loop in Design failures.
-
 Icarus cannot step back in time, so when ngspice rejects a time step after the logic has already
 moved past it, d_cosim reports a time reversal. In the settling run this happens at release (37 ns),
 where the phase-domain divider's ramps make ngspice cut its step, at ss and ff but not at tt. The

@@ -313,14 +313,3 @@ def test_reversal_in_a_run_that_did_not_finish_stands(tmp_path):
     path = settle_log(tmp_path, REVERSAL.format("3.7254e-08", "3.7014e-08"), done=False)
     with pytest.raises(loop.BenchError, match="finish"):
         loop.quiet_reversals(path, 45e-9)
-
-
-def test_only_the_settling_run_uses_device_bypass(tmp_path):
-    fit = dict(volts=[0.5, 0.7, 0.9], hertz=[700e6, 640e6, 580e6], divider_delay=170e-12, first_ratio=12)
-    settling = loop_decks.settling_deck(tmp_path, "header.spice", "cells.spice", VDD, fit, 0.64, 0.64, 1e-6,
-                                        0.4e-6, 1e-9)
-    plan = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START)
-    whole = loop_decks.transistor_deck(tmp_path, "header.spice", "cells.spice", VDD, 618.5e6, 0.64, 0.64, plan,
-                                       "run.txt")
-    assert settling.splitlines().count(loop_decks.BYPASS) == 1
-    assert "bypass" not in whole
