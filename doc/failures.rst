@@ -667,6 +667,23 @@ Transistor run over its time budget on the new blocks
    after the step instead of 25, and a settling run of 1.85 us instead of 2.5 us (the 2.5 us run took
    1036 s over 49709 points at tt).
 
+Loop bench on CI's critical path
+   In CI the loop bench at ff ran 26.6 minutes and ended last, with its transistor run (22.4 minutes)
+   setting that time. A looser step limit did not pay. At 1/25 of a ring period the transistor run took
+   19,715 time points instead of 26,507, but 10.4 iterations a point instead of 6.2, and its analysis
+   still took 1,298 s. The ring then ran off the frequency that the lock-point deck had measured, and the
+   11 edges before the step read 37.9 ps p-p with a mean of 149 ps (ff, the CI run's deck with only the
+   limit changed). A tighter limit did not pay either, because the lock-point deck took 108 s at 1/50 of
+   a period, 110 s at 1/75 and 149 s at 1/100. Device bypass halved the transistor run (644 s of
+   analysis at ff), but with the lock-point deck under bypass too the ring ran 1.0 MHz faster, its kick
+   fit fell from 107 to 70 ps, and the bench read 64.7 ps p-p before the step and 19.8 % model error at
+   ff. In the settling run alone bypass took 366 s of analysis at ff instead of 617 s over the same
+   38,200 time points, moved single ref_dtc edges by up to 6 ps, and still held lock (111.9 ps p-p
+   against 126.5 ps). At tt it held lock as well (104.2 ps p-p against 99.5 ps, 6.5 minutes). At ss,
+   however, fb slipped by 5 to 10 ns in the first reference cycles after release, vctrl ended 28 mV
+   below C1, and the window read 979 ps p-p, so locked read 0. Bypass is therefore used nowhere in the
+   loop bench, and its time is still set by the transistor run.
+
 Logic sequencer, LMS and standby
 --------------------------------
 
