@@ -43,14 +43,18 @@ ngspice's d_cosim, behind kit buffer cells on every crossing (`benches/include/l
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit a3f6ec5, on 8
-cores, 2,515 s in all), which ran `signoff run signoff/cadfrac.toml` at the three corners of the
-specification: tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
-Block figures are from the schematic (no block is drawn yet). Model figures come from the sampled
-z-domain model fitted to the schematic blocks at that corner; jitter is an estimate from the impulse
-sensitivity function and .noise. Loop figures come from the loop bench: calibration from the block
-fits, a settling run with a phase-domain ring and divider, and about 0.9 us of the whole PLL on
-transistors with the logic in Icarus, started in lock at channel 12.37, with a 0.5 ns step.
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 084b94e, on 8
+cores, 3,000 s in all), which ran `signoff run signoff/cadfrac.toml` at the three corners of the
+specification: tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C),
+and beside it `signoff run signoff/cadfrac_dtc.toml` on the drawn DTC. Block figures are from the
+schematic, except the DTC's own configuration, which runs on Magic's extraction of the drawing. Model
+figures come from the sampled z-domain model fitted to the schematic blocks at that corner; jitter is
+an estimate from the impulse sensitivity function and .noise. Loop figures come from the loop bench:
+calibration from the block fits, a settling run with a phase-domain ring and divider, and about 0.9 us
+of the whole PLL on transistors with the logic in Icarus, started in lock at channel 12.37, with a
+0.5 ns step. The spur bench runs refbuf, DTC, detector, pump and filter on transistors in lock at
+16.0 with the ring's measured gain, and the power bench the whole PLL on transistors at 16.0, started
+in lock with the logic acting.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -63,6 +67,9 @@ transistors with the logic in Icarus, started in lock at channel 12.37, with a 0
 | random jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 1.98 | 2.34 | 3.34 | model |
 | fractional spur, worst channel (dBc) | at most -30 | -45.4 | -46.6 | -48.2 | model |
 | fractional spur, three mismatch samples at tt (dBc) | at most -30 | -32.0, -31.6, -31.6 | | | model |
+| reference spur at 16.0 (dBc) | at most -35 | -92.0 | -86.4 | -91.2 | spur, schematic |
+| reference spur, five mismatch samples at tt (dBc) | at most -35 | -80.1, -78.8, -81.3, -89.8, -81.3 | | | spur, schematic |
+| supply power at 800 MHz (mW) | at most 22 | 12.03 | | | power, schematic |
 | relock after a wake (us) | at most 4 | **4.10** | **6.30** | 2.62 | model |
 | channels where calibration fails | 0 | 0 | 0 | 0 | model |
 | lowest frequency, lowest band (MHz) | at most 600 | 380.3 | 293.4 | 518.8 | vco |
@@ -74,6 +81,8 @@ transistors with the logic in Icarus, started in lock at channel 12.37, with a 0
 | DTC span at the widest trim (ns) | at least 1.67 | 2.107 | 2.328 | 1.781 | dtc |
 | DTC LSB at the calibrated trim (ps) | at most 8.3 | 8.26 | 8.17 | 6.98 | dtc |
 | DTC INL (ps) | at most 5 | 1.92 | 3.74 | 2.12 | dtc |
+| DTC span at trim 0, drawn DTC (ns) | at least 1.67 | 2.182 | 2.401 | 1.873 | static deck, extracted |
+| DTC INL at trim 0, 14 codes, drawn DTC (ps, printed) | | 3.09 | 1.47 | 4.65 | static deck, extracted |
 | arbiter offset (ps) | at most 3 | 0.5 | 0.5 | 0.0 | pfd |
 | inwin window (ps) | 120 to 180 | 145 | 135 | 145 | pfd |
 | dead zone (ps) | at most 1 | 0 | 0 | 0 | pfd |
@@ -86,25 +95,30 @@ transistors with the logic in Icarus, started in lock at channel 12.37, with a 0
 Relock misses at tt and ss. The ring drifts by +418 ppm/K at tt and +1027 ppm/K at ss, so after a
 wake at the other end of the temperature range the kept tap is 0.29 V and 0.44 V from the lock
 point. The plan's wake gear (pump at full trim and half of R1 for 150 cycles) gives 1.82 and 3.30 us
-in the model, but it is not built. The reference spur, power and the logic's flow rows have no bench
-yet. The planted faults (LMS residue paired a cycle early, C1 entered as 6 pF, the DTC's bit-7 switch
-copied from bit 6) each fail their row. Every open item, with its best figure, is in
-`signoff/pending`, so the verdict is SIGNOFF OPEN.
+in the model, but it is not built. The logic's flow rows have no bench yet. The planted faults (LMS
+residue paired a cycle early, C1 entered as 6 pF, the DTC's bit-7 switch copied from bit 6, and in the
+drawn DTC's configuration a unit drawn without its via) each fail their check. Every open item, with
+its best figure, is in `signoff/pending`, so the verdict of the main configuration is SIGNOFF OPEN,
+and the drawn DTC's configuration ends SIGNOFF PASS.
 
-The run took 2,515 s. The loop benches took 19.9, 18.9 and 23.8 minutes at tt, ss and ff, and each
-model run (three corners, three mismatch samples) 5 to 11 minutes; `.ci/run` prints every bench's
-wall time. A second CI run on the same machine, on commit c961939 (which changes no bench), gave the
-same figures in 2,674 s, so CI now fills nearly all of its 45-minute budget, and the CPU time of
-every new bench has to be found within it.
+The reference spur is far below its limit because the ripple that the pump leaves on vctrl is a
+glitch of under 1 ns whose parts nearly cancel. Of the 12.03 mW, the ring takes 7.87 mW and the DTC
+2.67 mW, since its starve current runs all the time to keep the legs' bias still; the plan's budget
+for the DTC was 0.3 mW. The drawn DTC and its open cases are described in `doc/dtc_layout.rst`, the
+spur bench in `doc/spur.rst` and the power bench in `doc/power.rst`.
 
-On a slower machine the loop bench at ff ran past signoff's 30-minute time-out, so the configuration
-now sets `patience = 2`, which doubles every tool's time-out. A third CI run, on commit e102646, shared
-this machine with other simulations for most of its length. It gave the same figures and ended SIGNOFF
-OPEN in 4,697 s, with the loop bench at ff taking 50 minutes, which the old time-out would have stopped.
-Two later runs on a quiet machine, on commits 8974272 and 96d3bb0, gave the same figures in 2,859 s
-and 2,758 s. The second runs signoff with one job more than the cores, so each planted fault runs its
-three corners side by side, which cut the faults check from 525 s to 406 s. CI is still about a minute
-over its 45-minute aim, with the loops starting 11 to 13 minutes into the spec check.
+The run took 3,000 s (50.0 minutes; spec check 2,379 s, planted faults 592 s, the drawn DTC's
+configuration 576 s beside them). That is over CI's 45-minute aim on this machine. signoff starts the
+runs in the order of the specification's rows, which put the loop's runs after twenty others, so
+`make check` now starts all 34 runs at once and lowers the priority of the model, spur and mmd
+benches. The spec check then took about as long as before with the spur bench, the power bench and
+the drawn DTC added (2,320 s in the last run without them). Its last twenty runs (loop, model, mmd
+and spur) ended within its last eleven minutes, so CI is now bound by the machine's total CPU time
+rather than by one chain.
+Attempts to shorten the loop bench's transistor run (a looser step limit, device bypass) moved its
+figures and were not kept (`doc/failures.rst`). Earlier CI runs on commits a3f6ec5, c961939,
+8974272 and 96d3bb0 took 2,515 to 2,859 s without those benches, and one on e102646, on a loaded
+machine, took 4,697 s, which is why the configuration sets `patience = 2`.
 
 A reading of the blocks at temperatures and supplies between the sign-off corners (design review,
 cases V-1 to V-4) found that the DTC's span and the PFD's window follow the constant-gm current,
