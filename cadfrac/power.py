@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cadfrac import lock, logic_build, loop, loop_decks, loop_fit, phase
+from cadfrac import lock, logic_build, loop, loop_decks, loop_fit, phase, slots
 from cadfrac.edges import WaveformError, edges, read_wrdata
 from cadfrac.model import calibration
 from cadfrac.model import loop as model_loop
@@ -244,6 +244,8 @@ def run(setup):
 
 
 def main():
+    # CI's longest chain: its runs take the next free slot before the other benches' runs
+    slots.lead()
     try:
         setup = loop_fit.Setup(folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]),
                                temperature=float(os.environ["SIGNOFF_TEMP"]), corner=os.environ["SIGNOFF_CORNER"],

@@ -793,6 +793,19 @@ The loop bench at ff timed out in CI on a loaded machine
    is still held to 30 minutes a corner here. .ci/run now prints signoff's lines for the items that did
    not pass once more at its end, so that a shortened log keeps them.
 
+Every run at once filled the machine's memory
+   With all 34 runs of the main configuration started together and the model, spur and mmd benches at
+   nice 10, 57 to 78 processes shared the 8 cores. In a CI run on e295bc4 on another machine the power
+   bench exited with 1, and the last line that signoff quoted from it is a measurement early in its
+   transistor run (ref_last at 98.9 ns), so its ngspice most likely stopped there; that run's logs are
+   not here to say why. Its 1.4 GB run is the largest process of CI. A clean clone of e295bc4 run
+   here the next day with a process monitor held 20 to 24 GB of the machine's 24 GB in use from the
+   second minute to the sixtieth, and the bench processes went so slowly that the loop, model and
+   spur benches passed their 60-minute time-out (5,057 s in all, SIGNOFF FAIL): the nice-10 tuning
+   runs of the model bench took 2,500 s of wall time each. The command benches' ngspice runs now take
+   turns on 8 slots (``cadfrac/slots.py``, set by ``make check``), with the loop's and the power
+   bench's runs first, and no bench runs at nice 10.
+
 Power
 -----
 

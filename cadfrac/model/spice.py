@@ -7,6 +7,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cadfrac import slots
+
 
 class SimulationError(RuntimeError):
     pass
@@ -50,11 +52,15 @@ def run(folder, deck_name, text, timeout_s=None):
     folder = Path(folder)
     (folder / deck_name).write_text(text)
     log = folder / (Path(deck_name).stem + ".log")
-    started = time.monotonic()
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                              timeout=timeout_s)
-    wall = time.monotonic() - started
+    try:
+        with slots.slot():
+            started = time.monotonic()
+            with log.open("w") as output:
+                done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
+                                      stderr=subprocess.STDOUT, timeout=timeout_s)
+            wall = time.monotonic() - started
+    except slots.SlotError as error:
+        raise SimulationError(f"{deck_name}: {error}") from None
     report = log.read_text(errors="replace")
     fatal = [line for line in report.splitlines()
              if re.search(r"\b(error|fatal|singular matrix|timestep too small|could not find)\b", line, re.I)
