@@ -22,20 +22,22 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration whole and side by side, each with its log and wall time; the verdict is signoff's
-# last line. SIGNOFF_JOBS lets every run of the main configuration start at once (it has 34), so the
-# loop's runs are not held back behind the rows before them. The command benches' ngspice runs then
-# take turns on RUN_SLOTS slots (cadfrac/slots.py), the loop's and the power bench's first, so that the
-# machine runs about as many as it has cores and its memory holds them.
-SIGNOFF_JOBS ?= 36
-RUN_SLOTS ?= 8
+# last line. signoff starts SIGNOFF_JOBS runs at once, in the order of the specification's rows, and
+# times each run from its start. The command benches' ngspice runs also take turns on RUN_SLOTS slots
+# (cadfrac/slots.py), the loop's and the power bench's first, so that the machine's memory holds them.
+# signoff runs at niceness LEAD_NICE, which the loop and power benches take back, so that their chain,
+# CI's longest, keeps a core for each of its runs.
+SIGNOFF_JOBS ?= 12
+RUN_SLOTS ?= 12
+LEAD_NICE ?= 5
 
 signoff: $(VENV)/ready build/gds/dtc.gds
 	@mkdir -p build/logs build/slots; rm -f build/logs/*.status build/slots/want-*; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( start=$$(date +%s); \
-	    CADFRAC_SLOTS=$(CURDIR)/build/slots CADFRAC_SLOT_COUNT=$(RUN_SLOTS) \
-	    signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    CADFRAC_SLOTS=$(CURDIR)/build/slots CADFRAC_SLOT_COUNT=$(RUN_SLOTS) CADFRAC_LEAD_NICE=$(LEAD_NICE) \
+	    nice -n $(LEAD_NICE) signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \

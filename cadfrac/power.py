@@ -245,7 +245,10 @@ def run(setup):
 
 def main():
     # CI's longest chain: its runs take the next free slot before the other benches' runs
-    slots.lead()
+    try:
+        slots.lead()
+    except slots.SlotError as error:
+        sys.exit(f"{Path(__file__).stem} bench: {error}")
     try:
         setup = loop_fit.Setup(folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]),
                                temperature=float(os.environ["SIGNOFF_TEMP"]), corner=os.environ["SIGNOFF_CORNER"],

@@ -6,12 +6,15 @@ switching, and on a loaded machine the largest run was lost. A bench that runs n
 module takes one of CADFRAC_SLOT_COUNT slots in the folder CADFRAC_SLOTS for each run and gives it back
 when the run ends. A slot is a lock file held with flock, so a run that dies gives its slot back.
 
-The loop and power benches lead: while one of their runs waits, no other bench takes a free slot.
-Without CADFRAC_SLOTS (a bench run by hand) every run starts at once.
+The loop and power benches lead: while one of their runs waits, no other bench takes a free slot, and
+where make check starts signoff at a lower priority (CADFRAC_LEAD_NICE), they take back that much of
+it, so their chain, CI's longest, keeps a core for each run. Without CADFRAC_SLOTS (a bench run by
+hand) every run starts at once.
 """
 
 import fcntl
 import os
+import sys
 import threading
 import time
 from contextlib import contextmanager
@@ -26,10 +29,33 @@ class SlotError(RuntimeError):
     pass
 
 
-def lead():
-    """Make this process's runs go before those of the other benches."""
+def lead(environment=None):
+    """Make this process's runs go before those of the other benches; returns the niceness it took back.
+
+    Raising a priority needs the right to do so; without it the bench says so and runs at the priority
+    it was given, which changes when its runs go and not what they compute.
+    """
     global _leading
     _leading = True
+    environment = os.environ if environment is None else environment
+    text = environment.get("CADFRAC_LEAD_NICE", "").strip()
+    if not text:
+        return 0
+    try:
+        back = int(text)
+    except ValueError:
+        raise SlotError(f"CADFRAC_LEAD_NICE is {text!r}, not a whole number") from None
+    if back < 0:
+        raise SlotError(f"CADFRAC_LEAD_NICE is {back}; it gives back priority, so it can't be negative")
+    back = min(back, os.nice(0))
+    if back == 0:
+        return 0
+    try:
+        os.nice(-back)
+    except PermissionError:
+        print(f"slots: this bench may not raise its priority, so it runs at niceness {os.nice(0)}", file=sys.stderr)
+        return 0
+    return back
 
 
 def settings(environment=None):

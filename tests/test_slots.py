@@ -130,3 +130,31 @@ def test_a_slot_of_a_dead_process_is_free(tmp_path):
     subprocess.run([sys.executable, "-c", script, str(tmp_path / "slot0")], check=True)
     with slots.slot(environment=settings, leading=False, poll_s=0.01) as index:
         assert index == 0
+
+
+def niceness_after_lead(start, lead_nice):
+    """(niceness, stderr) of a child started at niceness start that leads with CADFRAC_LEAD_NICE."""
+    code = "import os; from cadfrac import slots; slots.lead(); print(os.nice(0))"
+    done = subprocess.run(["nice", "-n", str(start), sys.executable, "-c", code], capture_output=True, text=True,
+                          env={**os.environ, "CADFRAC_LEAD_NICE": lead_nice}, cwd=os.path.dirname(os.path.dirname(__file__)),
+                          check=True)
+    return int(done.stdout), done.stderr
+
+
+def privileged():
+    return os.geteuid() == 0
+
+
+@pytest.mark.parametrize("start, lead_nice, expected", [(5, "3", 2), (2, "5", 0), (4, "0", 4)])
+def test_a_leader_takes_back_its_niceness_where_it_may(start, lead_nice, expected):
+    niceness, said = niceness_after_lead(start, lead_nice)
+    if privileged() or start == expected:
+        assert niceness == expected
+    else:
+        assert niceness == start and "may not raise its priority" in said
+
+
+@pytest.mark.parametrize("text", ["five", "-2"])
+def test_a_garbled_or_negative_lead_nice_fails(text):
+    with pytest.raises(slots.SlotError):
+        slots.lead(environment={"CADFRAC_LEAD_NICE": text})
