@@ -802,9 +802,17 @@ Every run at once filled the machine's memory
    here the next day with a process monitor held 20 to 24 GB of the machine's 24 GB in use from the
    second minute to the sixtieth, and the bench processes went so slowly that the loop, model and
    spur benches passed their 60-minute time-out (5,057 s in all, SIGNOFF FAIL): the nice-10 tuning
-   runs of the model bench took 2,500 s of wall time each. The command benches' ngspice runs now take
-   turns on 8 slots (``cadfrac/slots.py``, set by ``make check``), with the loop's and the power
-   bench's runs first, and no bench runs at nice 10.
+   runs of the model bench took 2,500 s of wall time each. A second try let the command benches'
+   ngspice runs take turns on 8 slots (``cadfrac/slots.py``), the loop's and the power bench's first.
+   Memory then stayed at 10 to 14 GB, but signoff's own deck benches (vco, dtc, pfd, cp and the drawn
+   DTC's) are not held by the slots, and with them running the loop's fits took 22 to 29 minutes;
+   once the loop's six runs and the power run held seven of the eight slots, the model, spur and mmd
+   benches waited for them, with their time-outs running. That run was stopped at 41 minutes.
+   ``make check`` now lets signoff start 12 runs at once, so that a run that waits in signoff's queue
+   is not timed, keeps 12 slots as a bound on memory, and starts signoff at niceness 5, which the
+   loop and power benches take back. With that, ``.ci/run`` on a clean clone of 361880c passed in
+   6,827 s on a day when the machine ran about twice as slow as before; the loop bench at ff took
+   50.0 minutes of its 60, and the figures were those of the run before.
 
 Power
 -----

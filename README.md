@@ -108,17 +108,22 @@ for the DTC was 0.3 mW. The drawn DTC and its open cases are described in `doc/d
 spur bench in `doc/spur.rst` and the power bench in `doc/power.rst`.
 
 The run took 3,000 s (50.0 minutes; spec check 2,379 s, planted faults 592 s, the drawn DTC's
-configuration 576 s beside them). That is over CI's 45-minute aim on this machine. signoff starts the
-runs in the order of the specification's rows, which put the loop's runs after twenty others, so
-`make check` now starts all 34 runs at once and lowers the priority of the model, spur and mmd
-benches. The spec check then took about as long as before with the spur bench, the power bench and
-the drawn DTC added (2,320 s in the last run without them). Its last twenty runs (loop, model, mmd
-and spur) ended within its last eleven minutes, so CI is now bound by the machine's total CPU time
-rather than by one chain.
+configuration 576 s beside them). That is over CI's 45-minute aim on this machine. At that commit
+`make check` started all 34 runs at once, with the model, spur and mmd benches at nice 10. A CI run
+of the same commit (e295bc4) on another machine then lost the power bench, and a clean clone of it
+here the next day held 20 to 24 GB of the machine's 24 GB for an hour, and its loop, model and spur
+benches passed their time-out (`doc/failures.rst`). `make check` now lets signoff start 12 runs at
+once, which times each run from its own start, keeps the command benches' ngspice runs to 12 slots
+(`cadfrac/slots.py`), and starts signoff at niceness 5, which the loop and power benches take back.
+With that, `.ci/run` on a clean clone of 361880c passed (exit 0) in 6,827 s (113.8 minutes; spec check 5,333 s,
+planted faults 1,434 s), with every figure of the table above unchanged, on a day when this
+machine ran about twice as slow as before: the loop bench at ff, 25.5 minutes in earlier CI runs
+here, took 50.0 minutes, and its time-out is 60. CI is far over its 45-minute aim and close to its
+120-minute limit on such a day; it is bound by the machine's total CPU time, and cutting that is open.
 Attempts to shorten the loop bench's transistor run (a looser step limit, device bypass) moved its
 figures and were not kept (`doc/failures.rst`). Earlier CI runs on commits a3f6ec5, c961939,
-8974272 and 96d3bb0 took 2,515 to 2,859 s without those benches, and one on e102646, on a loaded
-machine, took 4,697 s, which is why the configuration sets `patience = 2`.
+8974272 and 96d3bb0 took 2,515 to 2,859 s without the spur and power benches and the drawn DTC, and
+one on e102646, on a loaded machine, took 4,697 s, which is why the configuration sets `patience = 2`.
 
 A reading of the blocks at temperatures and supplies between the sign-off corners (design review,
 cases V-1 to V-4) found that the DTC's span and the PFD's window follow the constant-gm current,
