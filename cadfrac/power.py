@@ -244,7 +244,8 @@ def run(setup):
 
 
 def main():
-    # CI's longest chain: its runs take the next free slot before the other benches' runs
+    # CI's second-longest chain after the loop's: its runs take the next free slot before the other
+    # benches' runs, and get back the priority that make check takes from every bench
     try:
         slots.lead()
     except slots.SlotError as error:
