@@ -26,17 +26,20 @@ test: $(VENV)/ready
 # times each run from its start. The command benches' ngspice runs also take turns on RUN_SLOTS slots
 # (cadfrac/slots.py), the loop's and the power bench's first, so that the machine's memory holds them.
 # signoff runs at niceness LEAD_NICE, which the loop and power benches take back, so that their chain,
-# CI's longest, keeps a core for each of its runs.
+# CI's longest, keeps a core for each of its runs. A block deck that two benches, or a planted fault's
+# copy, run alike runs once: its result is kept in build/cache by the content of what it simulates
+# (cadfrac/deck_cache.py), and the cache starts empty at every sign-off.
 SIGNOFF_JOBS ?= 12
 RUN_SLOTS ?= 12
 LEAD_NICE ?= 5
 
 signoff: $(VENV)/ready build/gds/dtc.gds
-	@mkdir -p build/logs build/slots; rm -f build/logs/*.status build/slots/want-*; \
+	@mkdir -p build/logs build/slots; rm -f build/logs/*.status build/slots/want-*; rm -rf build/cache; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( start=$$(date +%s); \
 	    CADFRAC_SLOTS=$(CURDIR)/build/slots CADFRAC_SLOT_COUNT=$(RUN_SLOTS) CADFRAC_LEAD_NICE=$(LEAD_NICE) \
+	    CADFRAC_CACHE=$(CURDIR)/build/cache \
 	    nice -n $(LEAD_NICE) signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
 	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
 	done; wait; \
