@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff loop loop-split loop-behavioural vco dtc pfd cp mmd tables plots venv logic dtc-gds
+.PHONY: check test signoff loop loop-split loop-behavioural vco dtc dtc_codes pfd cp mmd tables plots venv logic dtc-gds
 
 check: test signoff
 
@@ -56,7 +56,7 @@ build/gds/dtc.gds: layout/dtc.py $(VENV)/ready
 dtc-gds: build/gds/dtc.gds
 	signoff run signoff/cadfrac_dtc.toml
 
-vco dtc pfd cp mmd: $(VENV)/ready build/gds/dtc.gds
+vco dtc dtc_codes pfd cp mmd: $(VENV)/ready build/gds/dtc.gds
 	signoff sim signoff/cadfrac.toml $@ --corner $(CORNER)
 
 # The whole PLL on transistors from calibrated codes through a 1 ns step; it runs for about 45 minutes, so it

@@ -66,7 +66,8 @@ the case is still open, the entry says so, and the case stands in ``signoff/pend
      - high
      - A 3-bit span trim of the DTC's starve current, chosen by calibration so that G lies between 200
        and 255.
-     - dtc bench rows ``dtc_range``, ``dtc_lsb`` and ``dtc_inl`` at every corner; model bench
+     - dtc bench row ``dtc_range`` and dtc_codes bench rows ``dtc_lsb`` and ``dtc_inl`` at every
+       corner; model bench
        ``frac_spur_dbc`` over a channel sweep that includes near-integer channels.
    * - DR-8
      - The logic's lock flag cannot rise inside a 3 us loop run, and a long run with the model inside
@@ -170,8 +171,8 @@ sensitivity and the VCO's start-up hold at ss and cold were not checked in that 
      - high
      - A 4-bit span (4 fixed legs plus 1, 2, 4 and 8) or geometric steps. Built as 24 fixed legs
        plus 1, 2, 4 and 8 units, steps of at most 1.042 times (see L-2).
-     - dtc bench rows ``dtc_range``, ``dtc_lsb`` and ``dtc_inl`` and figure ``uncovered_periods`` at
-       every corner; the loop bench at ff.
+     - dtc bench row ``dtc_range``, dtc_codes bench rows ``dtc_lsb`` and ``dtc_inl`` and figure
+       ``uncovered_periods`` at every corner; the loop bench at ff.
    * - C-3
      - The loop starts with fb up to about 12 ns off, and an event model settles to 150 ps only about
        1.8 us after enable, so the 1 ns step at 1.2 us lands on the start transient and the tt
@@ -228,10 +229,12 @@ below. Each was shown by simulation or by a worked example, and each fix is at i
        trim has 4 bits on 24 fixed legs, with steps of at most 1.042 times. The current is steered
        between the ramp and vdd instead of stopping, which removed a 4 ps memory of the previous code,
        and a 1.5 pF ramp load with 0.6 um plate switches cancels the restoring inverter's bow.
-     - dtc bench rows ``dtc_range``, ``dtc_lsb`` and ``dtc_inl`` at every corner, with INL the worse
+     - dtc bench row ``dtc_range`` and dtc_codes bench rows ``dtc_lsb`` and ``dtc_inl`` at every
+       corner, with INL the worse
        of code order and channel 12.37's order, ``uncovered_periods`` for every period from 1.25 to
        1.667 ns, and the supply-ripple figures; the planted fault ``dtc_bit7_switch`` fails
-       ``dtc_range``. The widest trim's span comes from the trim scan; the calibrated sweep runs even
+       ``dtc_range``. The widest trim's span comes from the model bench's trim scan (dtc bench); the
+       dtc_codes bench's calibrated sweep runs even
        codes on one DTC copy and odd codes on the other, both ascending, with codes 0 and 255 on both
        copies at once, and a run whose copies differ there by more than 2 ps fails
        (``copy_gap_ps``). The channel's 100 codes are split between the copies, each part after the

@@ -89,7 +89,7 @@ def first_stage(corner, pool):
     """Ring, ladder and block decks; returns the fitted loop and the ring runs still going."""
     ring = {"taps.sp": corner.deck(decks.taps)}
     ring.update({f"tuning_{index}.sp": corner.deck(decks.vco_tuning, bands) for index, bands in enumerate(TUNING_DECKS)})
-    scan = decks.dtc_scan_sequence(decks.span_bits(corner.text))
+    scan_deck, scan_parts = corner.deck(decks.dtc_span_scan)
     schedule = decks.detector_schedule()
     pool.submit(ring)
     pool.submit({"detector.sp": corner.deck(decks.detector, schedule, DETECTOR_LEVEL, "detector")})
@@ -107,8 +107,7 @@ def first_stage(corner, pool):
         bands = relock_bands(params)
         for temperature in relock.EXTREMES:
             late[decks.tuning_deck(temperature)] = corner.deck(decks.vco_tuning, bands, temp=temperature)
-    half = len(scan) // 2
-    blocks = {"dtc_scan.sp": corner.deck(decks.dtc, scan[:half], "dtc_scan", scan[half:]),
+    blocks = {"dtc_scan.sp": scan_deck,
               "pump_trims.sp": corner.deck(decks.pump_trims, DETECTOR_LEVEL),
               "filter.sp": corner.deck(decks.loop_filter)}
     if not corner.sample:
@@ -124,11 +123,7 @@ def first_stage(corner, pool):
     run(pool, ["detector.sp", "dtc_scan.sp", *blocks])
 
     folder = corner.folder
-    table = {}
-    for part, copy in ((scan[:half], ""), (scan[half:], "_b")):
-        codes, spans = decks.dtc_words(part)
-        delays = fit.cycle_delays(folder / "dtc_scan.txt", corner.vdd, len(codes), copy)
-        table.update(fit.span_table(delays, codes, spans))
+    table = fit.span_scan_table(folder / "dtc_scan.txt", corner.vdd, scan_parts)
     if sorted(table) != list(range(SPANS)):
         raise BenchError(f"the DTC scan measured span trims {sorted(table)}, not 0 to {SPANS - 1}")
     params.dtc_lsb = [table[span][1] for span in range(SPANS)]

@@ -352,6 +352,18 @@ def dtc_scan_sequence(span_count):
     return [(code, span) for span in range(1 << span_count) for code in (255, 0, 255)]
 
 
+def dtc_span_scan(header, netlist, netlist_text, vdd):
+    """The span scan, its first half on one copy of the DTC and its second on the other.
+
+    The model bench and the dtc bench run this one deck, so that at a corner it runs once (the deck
+    cache). Returns the deck and the two halves of the scan, for span_scan_table.
+    """
+    scan = dtc_scan_sequence(span_bits(netlist_text))
+    half = len(scan) // 2
+    parts = (scan[:half], scan[half:])
+    return dtc(header, netlist, netlist_text, vdd, parts[0], "dtc_scan", parts[1]), parts
+
+
 def dtc_codes():
     """Codes that fix the DTC's curve at one trim: every single bit, 255 less every bit, and every
     BOW_STEP-th code for the bow."""

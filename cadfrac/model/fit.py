@@ -135,6 +135,19 @@ def span_table(delays, codes, spans):
     return found
 
 
+def span_scan_table(path, vdd, parts):
+    """span_table of the two-copy span scan (decks.dtc_span_scan) written to path."""
+    table = {}
+    for part, copy in zip(parts, ("", "_b")):
+        codes, spans = decks.dtc_words(part)
+        found = span_table(cycle_delays(path, vdd, len(codes), copy), codes, spans)
+        twice = set(found) & set(table)
+        if twice:
+            raise FitError(f"{path}: span trims {sorted(twice)} ran on both copies")
+        table.update(found)
+    return table
+
+
 def code_table(delays, codes, spans, span):
     """The 256 delays of one span, from the last pass through every code."""
     table = np.full(256, np.nan)

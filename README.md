@@ -79,8 +79,8 @@ in lock with the logic acting.
 | supply pushing (MHz/V, printed) | | 858.6 | 804.7 | 894.0 | vco |
 | frequency drift from -40 to 125 C (%, printed) | | 6.2 | 15.2 | -0.6 | vco |
 | DTC span at the widest trim (ns) | at least 1.67 | 2.107 | 2.328 | 1.781 | dtc |
-| DTC LSB at the calibrated trim (ps) | at most 8.3 | 8.26 | 8.17 | 6.98 | dtc |
-| DTC INL (ps) | at most 5 | 1.92 | 3.74 | 2.12 | dtc |
+| DTC LSB at the calibrated trim (ps) | at most 8.3 | 8.26 | 8.17 | 6.98 | dtc_codes |
+| DTC INL (ps) | at most 5 | 1.92 | 3.74 | 2.12 | dtc_codes |
 | DTC span at trim 0, drawn DTC (ns) | at least 1.67 | 2.182 | 2.401 | 1.873 | static deck, extracted |
 | DTC INL at trim 0, 14 codes, drawn DTC (ps, printed) | | 3.09 | 1.47 | 4.65 | static deck, extracted |
 | arbiter offset (ps) | at most 3 | 0.5 | 0.5 | 0.0 | pfd |
