@@ -98,7 +98,8 @@ def masters(text):
 
 
 def subcircuits(text):
-    """{name: text} of a netlist that holds subcircuits and comments alone, else None."""
+    """{name: text} of a netlist that holds subcircuits and comments alone, else None. A name defined
+    more than once (ngspice keeps the first) has the text of every definition."""
     found, name, body = {}, None, []
     for line in text.splitlines():
         words = line.split()
@@ -115,7 +116,7 @@ def subcircuits(text):
             if not name:
                 return None
             body.append(line)
-            found[name] = "\n".join(body)
+            found[name] = found.get(name, "") + "\n".join(body) + "\n"
             name = None
         elif name:
             body.append(line)

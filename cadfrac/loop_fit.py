@@ -173,15 +173,15 @@ def first_fits(setup, after_curve, channel=CHANNEL):
         curve = fit.tuning_curve(folder / decks.tuning_file(band), setup.vdd)
         return taps, bands, band, curve, after_curve(band, curve)
 
-    scan = decks.dtc_scan_sequence(decks.span_bits(setup.text))
+    # the model bench's span scan deck, which a sign-off runs once a corner (the deck cache)
+    scan_deck, scan_parts = setup.deck(decks.dtc_span_scan)
     try:
         with ThreadPoolExecutor(2) as pool:
-            dtc = pool.submit(setup.run, {"dtc_scan.sp": setup.deck(decks.dtc, scan, "dtc_scan")}, 1)
+            dtc = pool.submit(setup.run, {"dtc_scan.sp": scan_deck}, 1)
             chain = pool.submit(ring_chain)
             taps, bands, band, curve, result = chain.result()
             walls.update(dtc.result())
-        codes, spans = decks.dtc_words(scan)
-        table = fit.span_table(fit.cycle_delays(folder / "dtc_scan.txt", setup.vdd, len(codes)), codes, spans)
+        table = fit.span_scan_table(folder / "dtc_scan.txt", setup.vdd, scan_parts)
         filter_values = fit.filter_values(folder / "filter.txt")
     except fit.FitError as error:
         raise FitError(str(error)) from None

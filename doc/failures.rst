@@ -814,6 +814,21 @@ Every run at once filled the machine's memory
    6,827 s on a day when the machine ran about twice as slow as before; the loop bench at ff took
    50.0 minutes of its 60, and the figures were those of the run before.
 
+A model sample timed out: CI bound by CPU time
+   The CI run of 1666f66 on another machine ended SIGNOFF FAIL after 6,793 s: the model bench's third
+   mismatch sample at tt had not finished after 60 minutes, and its first took 3,302 s. Sixteen of the
+   runs there took over 1,500 s, so every bench went slowly, not one. A process monitor on the CI run
+   of 361880c here had counted 846 CPU-minutes for the whole run on 8 cores. Two planted faults spent
+   167 of them: the fault C1 = 6 pF ran the whole model bench again at three corners (117 CPU-minutes)
+   although it changes one block, and the fault on the DTC's bit-7 switch ran the whole DTC sweep deck
+   again at three corners (50 CPU-minutes) to fail the span row. The span scan of the DTC also ran in
+   the model, loop and power benches and, as part of the sweep deck, in the dtc bench. A block deck
+   that two benches or a fault's copy run alike now runs once, its result kept by the content of the
+   deck and of every subcircuit that it reaches (``cadfrac/deck_cache.py``), so the C1 fault reruns
+   the filter, detector, preset and ladder decks alone; the loop and power benches run the model's span
+   scan deck; and the DTC's span comes from that deck in a dtc bench of its own, with the code sweeps
+   in the dtc_codes bench, so the bit-7 fault reruns the scan alone.
+
 Power
 -----
 

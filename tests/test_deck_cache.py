@@ -86,6 +86,14 @@ def test_a_change_to_a_block_the_deck_does_not_reach_keeps_the_key(tmp_path):
     assert deck_cache.key(run_folder(tmp_path / "b", changed), tmp_path / "b") == base
 
 
+def test_every_definition_of_a_block_defined_twice_is_in_the_key(tmp_path):
+    twice = NETLIST + ".subckt rc in out\nr1 in out 2k\n.ends rc\n"
+    base = deck_cache.key(run_folder(tmp_path / "a", twice), tmp_path / "a")
+    changed = twice.replace("c1 out 0 1p", "c1 out 0 2p")
+    assert deck_cache.key(run_folder(tmp_path / "b", changed), tmp_path / "b") != base
+    assert deck_cache.key(run_folder(tmp_path / "c", NETLIST), tmp_path / "c") != base
+
+
 def test_the_header_and_the_kit_files_are_in_the_key(tmp_path):
     base = deck_cache.key(run_folder(tmp_path / "a"), tmp_path / "a")
     other = deck_cache.key(run_folder(tmp_path / "b", header_extra=".param seed=2\n"), tmp_path / "b")
