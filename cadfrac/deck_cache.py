@@ -14,9 +14,11 @@ out, and of what each include brings:
   for each file that it includes from outside the run folder (the kit's models), its path, size and
   modification time.
 
-A deck can be kept only when every include is one of those two kinds and the deck names no other
-input file (no d_cosim, filesource or file=); any other deck runs every time, as without the cache.
-A run that fails keeps nothing. Without CADFRAC_CACHE (a bench run by hand) every deck runs.
+A deck can be kept only when every include is one of those two kinds, named by an absolute path, and
+neither the deck nor any file that it includes names another input file (no d_cosim, filesource or
+file=, which ngspice would look for in the run's own folder); any other deck runs every time, as
+without the cache. A run that fails keeps nothing. Copies take the time they are made, so that a
+bench's files tell when it ran. Without CADFRAC_CACHE (a bench run by hand) every deck runs.
 """
 
 import fcntl
@@ -158,10 +160,14 @@ def key(text, run_folder):
     digest.update(b"\0deck\0" + body.encode())
     for path in includes(text):
         path = Path(path)
+        if not path.is_absolute():
+            return None
         try:
             included = path.read_text()
         except OSError as error:
             raise CacheError(f"the deck includes {path}, which can't be read: {error}") from None
+        if OTHER_INPUTS.search(included):
+            return None
         netlist = subcircuits(included)
         if netlist:
             digest.update(b"\0netlist\0")
@@ -196,10 +202,7 @@ def _locked(path):
 
 def _copy_out(entry, folder, log):
     for item in sorted((entry / FILES).iterdir()):
-        if item.name == LOG:
-            shutil.copy2(item, log)
-        else:
-            shutil.copy2(item, folder / item.name)
+        shutil.copyfile(item, log if item.name == LOG else folder / item.name)
 
 
 def kept_run(cache, folder, deck_name, text, simulate):
@@ -225,7 +228,7 @@ def kept_run(cache, folder, deck_name, text, simulate):
             simulate(work, deck_name, work / LOG)
         except Exception:
             if (work / LOG).exists():
-                shutil.copy2(work / LOG, log)
+                shutil.copyfile(work / LOG, log)
             raise
         (work / deck_name).unlink()
         work.rename(entry / FILES)

@@ -829,6 +829,19 @@ A model sample timed out: CI bound by CPU time
    scan deck; and the DTC's span comes from that deck in a dtc bench of its own, with the code sweeps
    in the dtc_codes bench, so the bit-7 fault reruns the scan alone.
 
+The deck cache ran the loop's logic without its program
+   The first CI run with the deck cache (4a63a5a, here) ended SIGNOFF FAIL after 5,913 s: the loop
+   bench at every corner passed its 60-minute time-out, and the power bench stopped on a failed
+   measure. The cache kept a deck only when the deck's own text named no other input, but the loop's
+   and the power bench's runs include the logic's wrapper, a subcircuit whose d_cosim reads logic.vvp
+   from the run's folder; so those runs went to the cache's work folder, where there is no logic.vvp,
+   and their ngspice processes spent about 10 s of CPU in 40 minutes. The cache now reads every file
+   that a deck includes for such inputs, and keeps no deck with a relative include. The same run showed
+   that copies made with their files' old times made the bench time table report the planted fault's
+   model runs at 5,757 s; copies now take the time they are made. Its planted faults, which the cache
+   and the span bench now rerun in part, took 250 s against 1,434 s before, and caught all three.
+   The model bench at ff took 46.5 minutes there, so the configuration's patience went from 2 to 3.
+
 Power
 -----
 

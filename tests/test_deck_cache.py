@@ -116,6 +116,21 @@ def test_a_deck_with_another_input_file_is_not_kept(tmp_path, line):
     assert deck_cache.key(text, tmp_path / "a") is None
 
 
+def test_a_block_that_runs_another_input_file_is_not_kept(tmp_path):
+    # the loop's logic is a subcircuit whose d_cosim reads logic.vvp from the run's own folder
+    logic = tmp_path / "a" / "logic.sp"
+    text = run_folder(tmp_path / "a")
+    logic.write_text('.subckt logic clk q\nalogic [clk] [q] cosim\n.model cosim d_cosim simulation="logic.vvp"\n'
+                     '.ends logic\n')
+    assert deck_cache.key(text.replace(".control", f'.include "{logic}"\nxlogic clk q logic\n.control'),
+                          tmp_path / "a") is None
+
+
+def test_a_relative_include_is_not_kept(tmp_path):
+    text = run_folder(tmp_path / "a")
+    assert deck_cache.key(text.replace(str(tmp_path / "a" / "cells.spice"), "cells.spice"), tmp_path / "a") is None
+
+
 def test_an_include_of_another_kind_is_not_kept(tmp_path):
     text = run_folder(tmp_path / "a")
     extra = tmp_path / "a" / "stimulus.spice"
@@ -140,6 +155,12 @@ def test_the_second_run_copies_the_first(tmp_path):
     assert (tmp_path / "b" / "out.txt").read_text() == (tmp_path / "a" / "out.txt").read_text()
     assert (tmp_path / "b" / "other.log").read_text() == "ngspice log\n"
     assert (tmp_path / "b" / "other.kept").exists() and not (tmp_path / "a" / "deck.kept").exists()
+    # a copy takes the time it is made
+    os.utime(tmp_path / "a" / "out.txt", (1e9, 1e9))
+    for entry in (tmp_path / "cache").glob("*/*/files/out.txt"):
+        os.utime(entry, (1e9, 1e9))
+    deck_cache.kept_run(cache, tmp_path / "b", "other.sp", second, simulate)
+    assert os.path.getmtime(tmp_path / "b" / "out.txt") > 1e9 + 3600
 
 
 def test_a_deck_that_cannot_be_kept_runs_every_time(tmp_path):
