@@ -108,22 +108,25 @@ for the DTC was 0.3 mW. The drawn DTC and its open cases are described in `doc/d
 spur bench in `doc/spur.rst` and the power bench in `doc/power.rst`.
 
 The run took 3,000 s (50.0 minutes; spec check 2,379 s, planted faults 592 s, the drawn DTC's
-configuration 576 s beside them). That is over CI's 45-minute aim on this machine. At that commit
-`make check` started all 34 runs at once, with the model, spur and mmd benches at nice 10. A CI run
-of the same commit (e295bc4) on another machine then lost the power bench, and a clean clone of it
-here the next day held 20 to 24 GB of the machine's 24 GB for an hour, and its loop, model and spur
-benches passed their time-out (`doc/failures.rst`). `make check` now lets signoff start 12 runs at
-once, which times each run from its own start, keeps the command benches' ngspice runs to 12 slots
-(`cadfrac/slots.py`), and starts signoff at niceness 5, which the loop and power benches take back.
-With that, `.ci/run` on a clean clone of 361880c passed (exit 0) in 6,827 s (113.8 minutes; spec check 5,333 s,
-planted faults 1,434 s), with every figure of the table above unchanged, on a day when this
-machine ran about twice as slow as before: the loop bench at ff, 25.5 minutes in earlier CI runs
-here, took 50.0 minutes, and its time-out is 60. CI is far over its 45-minute aim and close to its
-120-minute limit on such a day; it is bound by the machine's total CPU time, and cutting that is open.
-Attempts to shorten the loop bench's transistor run (a looser step limit, device bypass) moved its
-figures and were not kept (`doc/failures.rst`). Earlier CI runs on commits a3f6ec5, c961939,
-8974272 and 96d3bb0 took 2,515 to 2,859 s without the spur and power benches and the drawn DTC, and
-one on e102646, on a loaded machine, took 4,697 s, which is why the configuration sets `patience = 2`.
+configuration 576 s beside them). That is over CI's 45-minute aim on this machine, and CI has since
+grown slower and has failed twice on another machine by a time-out (`doc/failures.rst`): first with
+every run started at once, which filled the machine's memory, and then with a model sample past 60
+minutes in a run that is bound by the machine's CPU. `make check` now lets signoff start 12 runs at
+once, keeps the command benches' ngspice runs to 12 slots with the loop and power benches first
+(`cadfrac/slots.py`), and keeps the result of every block deck by the content of what it simulates
+(`cadfrac/deck_cache.py`), so that the DTC's span scan runs once a corner for the model, dtc, loop and
+power benches, and the planted faults rerun only the decks that their patch reaches (faults 250 s
+against 1,434 s). The configuration sets `patience = 3`: in the last CI run here the loop bench at ff
+took 55.2 minutes and the model bench at ff 46.5 minutes in an earlier one, two to three times their
+own time, against a time-out of 60 minutes with `patience = 2`. `.ci/run` on a clean clone of 61dccc1 with an empty HOME passed (exit 0) in 5,964 s (99.4
+minutes; spec check 5,599 s, planted faults 305 s, 3 of 3 caught; the drawn DTC's configuration
+SIGNOFF PASS in 786 s beside them), with 29 of 33 items met and the four misses in `signoff/pending`. The figures of that
+run are those of the table above within the last digit (loop 5.05, 25.49 and 22.62 ps p-p; model
+error 9.4, 5.4 and 7.2 %; power 12.03 mW; DTC span 2.108, 2.327 and 1.781 ns). CI is far over its
+45-minute aim: the spec check alone needs about 600 CPU-minutes of this machine, of which the loop
+bench takes a third and the model bench another third, and cutting that is open. Attempts to shorten
+the loop bench's transistor run (a looser step limit, device bypass) moved its figures and were not
+kept (`doc/failures.rst`).
 
 A reading of the blocks at temperatures and supplies between the sign-off corners (design review,
 cases V-1 to V-4) found that the DTC's span and the PFD's window follow the constant-gm current,
