@@ -115,7 +115,7 @@ minutes in a run that is bound by the machine's CPU. `make check` now lets signo
 once, keeps the command benches' ngspice runs to 12 slots with the loop and power benches first
 (`cadfrac/slots.py`), and keeps the result of every block deck by the content of what it simulates
 (`cadfrac/deck_cache.py`), so that the DTC's span scan runs once a corner for the model, dtc, loop and
-power benches, and the planted faults rerun only the decks that their patch reaches (faults 250 s
+power benches, and the planted faults rerun only the decks that their patch reaches (faults 305 s
 against 1,434 s). The configuration sets `patience = 3`: in the last CI run here the loop bench at ff
 took 55.2 minutes and the model bench at ff 46.5 minutes in an earlier one, two to three times their
 own time, against a time-out of 60 minutes with `patience = 2`. `.ci/run` on a clean clone of 61dccc1 with an empty HOME passed (exit 0) in 5,964 s (99.4
