@@ -840,7 +840,9 @@ The deck cache ran the loop's logic without its program
    that copies made with their files' old times made the bench time table report the planted fault's
    model runs at 5,757 s; copies now take the time they are made. Its planted faults, which the cache
    and the span bench now rerun in part, took 250 s against 1,434 s before, and caught all three.
-   The model bench at ff took 46.5 minutes there, so the configuration's patience went from 2 to 3.
+   The model bench at ff took 46.5 minutes there. A patience of 3 was set for the next CI run and then
+   taken back, because it lengthens a time-out; in that run the loop bench at ff took 55.2 minutes,
+   within the 60 of patience 2, and that margin stays open with the CPU time.
 
 Power
 -----

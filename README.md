@@ -116,9 +116,12 @@ once, keeps the command benches' ngspice runs to 12 slots with the loop and powe
 (`cadfrac/slots.py`), and keeps the result of every block deck by the content of what it simulates
 (`cadfrac/deck_cache.py`), so that the DTC's span scan runs once a corner for the model, dtc, loop and
 power benches, and the planted faults rerun only the decks that their patch reaches (faults 305 s
-against 1,434 s). The configuration sets `patience = 3`: in the last CI run here the loop bench at ff
-took 55.2 minutes and the model bench at ff 46.5 minutes in an earlier one, two to three times their
-own time, against a time-out of 60 minutes with `patience = 2`. `.ci/run` on a clean clone of 61dccc1 with an empty HOME passed (exit 0) in 5,964 s (99.4
+against 1,434 s). The configuration keeps `patience = 2`, a 60-minute time-out for the loop and model
+benches: in the last CI run here the loop bench at ff took 55.2 minutes, and in an earlier one the
+model bench at ff 46.5 minutes, two to three times their own time, so a slower machine may still pass
+that time-out; the margin is open with the CPU time. `.ci/run` on a clean clone of 61dccc1 with an
+empty HOME (which set `patience = 3`; no bench of that run took over 55.3 minutes, within the 60 of
+`patience = 2`) passed (exit 0) in 5,964 s (99.4
 minutes; spec check 5,599 s, planted faults 305 s, 3 of 3 caught; the drawn DTC's configuration
 SIGNOFF PASS in 786 s beside them), with 29 of 33 items met and the four misses in `signoff/pending`. The figures of that
 run are those of the table above within the last digit (loop 5.05, 25.49 and 22.62 ps p-p; model
