@@ -39,10 +39,12 @@ def level_windows():
     return windows
 
 
-def _head(title, header, netlist, temp=None):
+def _head(title, header, netlist, temp=None, klu=False):
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     if temp is not None:
         lines.append(f".temp {temp:g}")
+    if klu:
+        lines.append(".option klu")
     return "\n".join(lines) + "\n"
 
 
@@ -477,7 +479,10 @@ def detector(header, netlist, netlist_text, vdd, schedule, level, name):
     stop = (len(schedule) + 1) * PERIOD_NS
     enables = [int(on) for _, on, _, _ in schedule]
     trim_words = [trim for _, _, trim, _ in schedule]
-    deck = _head("cadfrac model bench: detector and pump charge against arrival difference", header, netlist)
+    # KLU: the same fit to eight digits in 29 % less time than the default solver (tt). Elsewhere it did
+    # not pay: on the DTC decks it saved 7 % and moved edges by up to 0.9 ps, on the vco bench's deck 2 %,
+    # and on the cp bench's deck it ran slower, so the other decks keep the default.
+    deck = _head("cadfrac model bench: detector and pump charge against arrival difference", header, netlist, klu=True)
     deck += f"""
 vsupply vdd 0 {vdd}
 vdig vdig 0 {vdd}
