@@ -87,6 +87,13 @@ edge is lost or doubled:
 The kick's phase is fitted on the lock-point deck as A exp(-t / tau), with t the time from release,
 because the ring's start-up draws charge from vctrl that C1 takes some 100 ns to share.
 
+The run's longest time step is a fiftieth of the ring's period. With a 25th (a copy of the tt run of
+the CI run of 61dccc1, by hand, 58 % of the time points) the ring no longer followed the lock-point
+deck's fit, made at 50 steps: the fine alignment found fb 1.05 ns off its ref_dtc edge where the
+50-step run found 0.14 ns, and after closing the loop was still 875 ps off on average (263 ps peak to
+peak) over the ten cycles before the step, against 5.5 ps (5.0 ps peak to peak), so the step stays
+at 50.
+
 The counts are taken from the cycle before the step to the end: every division must match the word
 on the MMD's pins, and the words must be a sequence that the accumulator makes at 12.37. The step
 response is the phase error at each edge after the step less the mean of the 11 edges before it.
