@@ -117,19 +117,19 @@ once, keeps the command benches' ngspice runs to 12 slots with the loop and powe
 (`cadfrac/deck_cache.py`), so that the DTC's span scan runs once a corner for the model, dtc, loop and
 power benches, and the planted faults rerun only the decks that their patch reaches (faults 305 s
 against 1,434 s). The configuration keeps `patience = 2`, a 60-minute time-out for the loop and model
-benches: in the last CI run here the loop bench at ff took 55.2 minutes, and in an earlier one the
+benches: in the last CI run here the loop bench at ff took 50.2 minutes, and in an earlier one the
 model bench at ff 46.5 minutes, two to three times their own time, so a slower machine may still pass
-that time-out; the margin is open with the CPU time. `.ci/run` on a clean clone of 61dccc1 with an
-empty HOME (which set `patience = 3`; no bench of that run took over 55.3 minutes, within the 60 of
-`patience = 2`) passed (exit 0) in 5,964 s (99.4
-minutes; spec check 5,599 s, planted faults 305 s, 3 of 3 caught; the drawn DTC's configuration
-SIGNOFF PASS in 786 s beside them), with 29 of 33 items met and the four misses in `signoff/pending`. The figures of that
-run are those of the table above within the last digit (loop 5.05, 25.49 and 22.62 ps p-p; model
-error 9.4, 5.4 and 7.2 %; power 12.03 mW; DTC span 2.108, 2.327 and 1.781 ns). CI is far over its
-45-minute aim: the spec check alone needs about 600 CPU-minutes of this machine, of which the loop
-bench takes a third and the model bench another third, and cutting that is open. Attempts to shorten
-the loop bench's transistor run (a looser step limit, device bypass) moved its figures and were not
-kept (`doc/failures.rst`).
+that time-out; the margin is open with the CPU time. `.ci/run` on a clean clone of 1d6b3a6 with an
+empty HOME passed (exit 0) in 5,524 s (92.1 minutes; spec check 5,204 s, planted faults 268 s, 3 of 3
+caught; the drawn DTC's configuration SIGNOFF PASS in 736 s beside them), with 29 of 33 items met and
+the four misses in `signoff/pending`. The figures of that run are those of the table above within the
+last digit (loop 5.05, 25.49 and 22.62 ps p-p; model error 9.4, 5.4 and 7.2 %; power 12.03 mW; DTC
+span 2.108, 2.327 and 1.781 ns). A process monitor counted 665 CPU-minutes for the whole run (722 in
+the run before, of 61dccc1); the detector deck's KLU solver took it from 3.7 to 2.5 CPU-minutes a
+run on average. CI is far over its 45-minute aim: the spec check alone needs over 600 CPU-minutes of this
+machine, of which the loop bench takes a third and the model bench another third, and cutting that
+is open. Attempts to shorten the loop bench's transistor run (a looser step limit, device bypass)
+moved its figures and were not kept (`doc/failures.rst`, and the transistor run in `doc/loop.rst`).
 
 A reading of the blocks at temperatures and supplies between the sign-off corners (design review,
 cases V-1 to V-4) found that the DTC's span and the PFD's window follow the constant-gm current,
