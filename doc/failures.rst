@@ -260,7 +260,7 @@ The drawn block's fixes in the other benches
    follows the DTC's measured delay and the model takes a span's LSB and curve from one copy.
 
 Calibrating again on the curves moved channels to a trim without a curve
-   A second try (branch dtcfix2, not landed) released the settling run where a 0.1 us probe of the
+   A second try (not landed) released the settling run where a 0.1 us probe of the
    same deck put its first fb edge 200 ps before ref_dtc, and had the model bench calibrate again on
    the LSBs of the DTC curves it runs. In a CI run by hand the settling run then started 200 ps off
    and locked at tt (94.4 ps peak to peak over its last 40 cycles) and ss (64.9 ps); ff had not
