@@ -262,12 +262,14 @@ The drawn block's fixes in the other benches
 Calibrating again on the curves moved channels to a trim without a curve
    A second try (not landed) released the settling run where a 0.1 us probe of the
    same deck put its first fb edge 200 ps before ref_dtc, and had the model bench calibrate again on
-   the LSBs of the DTC curves it runs. In a CI run by hand the settling run then started 200 ps off
-   and locked at tt (94.4 ps peak to peak over its last 40 cycles) and ss (64.9 ps); ff had not
+   the LSBs of the DTC curves it runs. In a CI run by hand, stopped before its loop bench ended, the
+   settling run started 200 ps off and locked at tt (94.4 ps peak to peak over its last 40 cycles)
+   and ss (64.9 ps), by the bench's lock judgement applied by hand to its waveforms; ff had not
    finished. But in two of the three mismatch samples at tt the new LSBs moved channels 13.5, 14.5 and
    15.25 to span trim 10, whose curve the deck had not run, and the bench stopped; the first sample
    held G at its rail from 15.99609 to 16.0 (5 calibration failures, -31.8 dBc); and the model bench
-   at ff ended without figures at its 60-minute time-out. The calibration's span and its curves must
+   at ff ended without figures at about 60 minutes, its time-out, with its DTC curve decks still
+   running. The calibration's span and its curves must
    come from one deck (or the curves must follow the span), and the model bench at ff must finish
    within its time-out with the copy, before it can go in.
 
