@@ -21,33 +21,25 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration whole and side by side, each with its log and wall time; the verdict is signoff's
-# last line. signoff starts SIGNOFF_JOBS runs at once, in the order of the specification's rows, and
-# times each run from its start. The command benches' ngspice runs also take turns on RUN_SLOTS slots
-# (cadfrac/slots.py), the loop's and the power bench's first, so that the machine's memory holds them.
-# signoff runs at niceness LEAD_NICE, which the loop and power benches take back, so that their chain,
-# CI's longest, keeps a core for each of its runs. A block deck that two benches, or a planted fault's
-# copy, run alike runs once: its result is kept in build/cache by the content of what it simulates
-# (cadfrac/deck_cache.py), and the cache starts empty at every sign-off.
-SIGNOFF_JOBS ?= 12
-RUN_SLOTS ?= 12
-LEAD_NICE ?= 5
+# Every configuration whole and side by side, each with its log, wall time and CPU time; the verdict is
+# signoff's last line. signoff starts SIGNOFF_JOBS bench runs at once, in the order of the locked rows, so
+# the loop's three runs, CI's longest, start first.
+SIGNOFF_JOBS ?= 8
 
 signoff: $(VENV)/ready build/gds/dtc.gds
-	@mkdir -p build/logs build/slots; rm -f build/logs/*.status build/slots/want-*; rm -rf build/cache; \
+	@mkdir -p build/logs; rm -f build/logs/*.status build/logs/*.time; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( start=$$(date +%s); \
-	    CADFRAC_SLOTS=$(CURDIR)/build/slots CADFRAC_SLOT_COUNT=$(RUN_SLOTS) CADFRAC_LEAD_NICE=$(LEAD_NICE) \
-	    CADFRAC_CACHE=$(CURDIR)/build/cache \
-	    nice -n $(LEAD_NICE) signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
-	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log ) & \
+	  ( /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" -o build/logs/$$name.time \
+	      signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/logs/$$name.log; \
 	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) -m cadfrac.cpu_time $(foreach config,$(CONFIGS),build/logs/$(basename $(notdir $(config))).time) || status=1; \
+	exit $$status
 
 # The drawn DTC, then its own configuration (DRC, LVS, extraction and its row).
 build/gds/dtc.gds: layout/dtc.py $(VENV)/ready

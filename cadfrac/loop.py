@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from cadfrac import lock, logic_build, loop_decks, loop_fit, phase, slots
+from cadfrac import lock, logic_build, loop_decks, loop_fit, phase
 from cadfrac.edges import WaveformError, edges, read_wrdata
 from cadfrac.model import calibration
 from cadfrac.model import loop as model_loop
@@ -432,11 +432,6 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m cadfrac.loop")
     parser.add_argument("--whole", action="store_true", help="the whole transistor settling run instead")
     options = parser.parse_args(arguments)
-    # CI's longest chain: its runs take the next free slot before the other benches' runs
-    try:
-        slots.lead()
-    except slots.SlotError as error:
-        sys.exit(f"{Path(__file__).stem} bench: {error}")
     try:
         setup = loop_fit.Setup(folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]),
                                temperature=float(os.environ["SIGNOFF_TEMP"]), corner=os.environ["SIGNOFF_CORNER"],

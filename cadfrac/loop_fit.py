@@ -173,7 +173,7 @@ def first_fits(setup, after_curve, channel=CHANNEL):
         curve = fit.tuning_curve(folder / decks.tuning_file(band), setup.vdd)
         return taps, bands, band, curve, after_curve(band, curve)
 
-    # the model bench's span scan deck, which a sign-off runs once a corner (the deck cache)
+    # the model bench's span scan deck
     scan_deck, scan_parts = setup.deck(decks.dtc_span_scan)
     try:
         with ThreadPoolExecutor(2) as pool:

@@ -13,7 +13,6 @@ from pathlib import Path
 
 import numpy as np
 
-from cadfrac import slots
 from cadfrac.edges import WaveformError, crossings, read_wrdata
 from cadfrac.measure_mmd import (WORD_BITS, aperture_probes, aperture_trials, bench_runs, check_run, deck_sources,
                                  missing_aperture_changes, placement_errors, plan, register_aperture, register_delays,
@@ -319,11 +318,8 @@ def divider_run(folder, header, netlist, name, first, divisions, fast, lead, reg
 def simulate(folder, name, text, output):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
-    try:
-        with slots.slot(), log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    except slots.SlotError as error:
-        raise BenchError(f"{name}.sp: {error}") from None
+    with log.open("w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / output).is_file():
         tail = "\n".join(log.read_text(errors="replace").strip().split("\n")[-15:])
         raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}); see {log}\n{tail}")

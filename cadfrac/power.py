@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cadfrac import lock, logic_build, loop, loop_decks, loop_fit, phase, slots
+from cadfrac import lock, logic_build, loop, loop_decks, loop_fit, phase
 from cadfrac.edges import WaveformError, edges, read_wrdata
 from cadfrac.model import calibration
 from cadfrac.model import loop as model_loop
@@ -244,12 +244,6 @@ def run(setup):
 
 
 def main():
-    # CI's second-longest chain after the loop's: its runs take the next free slot before the other
-    # benches' runs, and get back the priority that make check takes from every bench
-    try:
-        slots.lead()
-    except slots.SlotError as error:
-        sys.exit(f"{Path(__file__).stem} bench: {error}")
     try:
         setup = loop_fit.Setup(folder=Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]),
                                temperature=float(os.environ["SIGNOFF_TEMP"]), corner=os.environ["SIGNOFF_CORNER"],

@@ -357,8 +357,7 @@ def dtc_scan_sequence(span_count):
 def dtc_span_scan(header, netlist, netlist_text, vdd):
     """The span scan, its first half on one copy of the DTC and its second on the other.
 
-    The model bench and the dtc bench run this one deck, so that at a corner it runs once (the deck
-    cache). Returns the deck and the two halves of the scan, for span_scan_table.
+    Returns the deck and the two halves of the scan, for span_scan_table.
     """
     scan = dtc_scan_sequence(span_bits(netlist_text))
     half = len(scan) // 2

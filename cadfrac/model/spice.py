@@ -7,8 +7,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cadfrac import deck_cache, slots
-
 
 class SimulationError(RuntimeError):
     pass
@@ -47,19 +45,17 @@ def bits(prefix, count, value, high="vdd", low="0"):
     return {f"{prefix}{bit}": high if value >> bit & 1 else low for bit in range(count)}
 
 
-def _ngspice(folder, deck_name, log, timeout_s=None):
-    """One batch run of folder/deck_name, its output into log, holding a run slot; returns its wall time.
-    A nonzero exit or an error line fails."""
-    try:
-        with slots.slot():
-            started = time.monotonic()
-            with Path(log).open("w") as output:
-                done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output,
-                                      stderr=subprocess.STDOUT, timeout=timeout_s)
-            wall = time.monotonic() - started
-    except slots.SlotError as error:
-        raise SimulationError(f"{deck_name}: {error}") from None
-    report = Path(log).read_text(errors="replace")
+def run(folder, deck_name, text, timeout_s=None):
+    """Run one deck in batch mode in folder; returns its wall time. A nonzero exit or an error line fails."""
+    folder = Path(folder)
+    (folder / deck_name).write_text(text)
+    log = folder / (Path(deck_name).stem + ".log")
+    started = time.monotonic()
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                              timeout=timeout_s)
+    wall = time.monotonic() - started
+    report = log.read_text(errors="replace")
     fatal = [line for line in report.splitlines()
              if re.search(r"\b(error|fatal|singular matrix|timestep too small|could not find)\b", line, re.I)
              and "no error" not in line.lower()]
@@ -67,24 +63,6 @@ def _ngspice(folder, deck_name, log, timeout_s=None):
         tail = "\n".join((fatal or report.strip().splitlines())[-12:])
         raise SimulationError(f"{deck_name} failed (exit {done.returncode}), see {log}\n{tail}")
     return wall
-
-
-def run(folder, deck_name, text, timeout_s=None):
-    """Run one deck in batch mode in folder, or copy its kept result (cadfrac/deck_cache.py); returns the
-    run's wall time, or the copy's."""
-    folder = Path(folder)
-    (folder / deck_name).write_text(text)
-    cache = deck_cache.folder()
-    if cache is None:
-        return _ngspice(folder, deck_name, folder / (Path(deck_name).stem + ".log"), timeout_s)
-    started = time.monotonic()
-    walls = []
-    try:
-        kept = deck_cache.kept_run(cache, folder, deck_name, text,
-                                   lambda where, name, log: walls.append(_ngspice(where, name, log, timeout_s)))
-    except deck_cache.CacheError as error:
-        raise SimulationError(f"{deck_name}: {error}") from None
-    return time.monotonic() - started if kept else walls[0]
 
 
 def run_all(folder, decks, workers=2):
