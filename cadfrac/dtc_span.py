@@ -1,10 +1,8 @@
-"""The dtc bench: the DTC's delay span at every span trim, from the model's span scan deck.
+"""The dtc bench: the DTC's delay span at its widest span trim (make dtc CORNER=ss).
 
-signoff runs it as a command bench (make dtc CORNER=ss). The deck is the model bench's own span scan
-(codes 255, 0 and 255 at every trim, the DTC driven by refbuf and loaded by the detector's flip-flop),
-so in a sign-off it runs once a corner for both benches. It prints range_ns, the span at trim 0 (the
-widest), which the dtc_range row judges, and the span of every trim. The sweep of every code at the
-trim that calibration picks is the dtc_codes bench.
+The deck is the model's DTC deck (the DTC driven by refbuf and loaded by the detector's flip-flop) through
+codes 255, 0 and 255 at trim 0 alone, which is all that the dtc_range row reads. The model bench scans
+every trim for calibration, and the dtc_codes bench sweeps every code at the trim that calibration picks.
 """
 
 import os
@@ -25,15 +23,22 @@ def spans(table):
     return {trim: 255 * table[trim][1] for trim in sorted(table)}
 
 
+WIDEST = 0
+
+
+def widest_sequence():
+    """Codes 255, 0 and 255 at the widest trim; the first edge after the trim settles is not measured."""
+    return [(code, WIDEST) for code in (255, 0, 255)]
+
+
 def measure(folder, header, netlist, vdd):
     text = Path(netlist).read_text()
-    deck, parts = decks.dtc_span_scan(header, netlist, text, vdd)
-    spice.run(folder, "dtc_scan.sp", deck)
-    found = spans(fit.span_scan_table(Path(folder) / "dtc_scan.txt", vdd, parts))
-    expected = list(range(1 << decks.span_bits(text)))
-    if list(found) != expected:
-        raise BenchError(f"the scan measured span trims {list(found)}, not {expected[0]} to {expected[-1]}")
-    return [("range_ns", found[0] * 1e9)] + [(f"span_ns_trim{trim}", value * 1e9) for trim, value in found.items()]
+    sequence = widest_sequence()
+    spice.run(folder, "dtc_span.sp", decks.dtc(header, netlist, text, vdd, sequence, "dtc_span"))
+    found = spans(fit.span_scan_table(Path(folder) / "dtc_span.txt", vdd, (sequence,)))
+    if list(found) != [WIDEST]:
+        raise BenchError(f"the scan measured span trims {list(found)}, not {WIDEST} alone")
+    return [("range_ns", found[WIDEST] * 1e9)]
 
 
 def main():

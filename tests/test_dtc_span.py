@@ -105,3 +105,20 @@ def test_a_missing_or_garbled_scan_fails(tmp_path):
 def test_no_trim_zero_fails():
     with pytest.raises(dtc_span.BenchError):
         dtc_span.spans({1: (1e-9, 8e-12)})
+
+
+def test_widest_trim_alone_on_one_copy(tmp_path):
+    sequence = dtc_span.widest_sequence()
+    table = fit.span_scan_table(write_scan(tmp_path / "dtc_span.txt", (sequence,)), VDD, (sequence,))
+    found = dtc_span.spans(table)
+    assert list(found) == [0]
+    assert found[0] == pytest.approx(span_of(0), abs=0.2e-12)
+
+
+def test_widest_trim_with_a_halved_span_reads_half(tmp_path):
+    # a bit 7 that switches no load leaves about half the span, which the row must see
+    sequence = dtc_span.widest_sequence()
+    path = write_scan(tmp_path / "dtc_span.txt", (sequence,),
+                      lambda code, trim: delay0_of(trim) + (code & 127) / 255 * span_of(trim))
+    found = dtc_span.spans(fit.span_scan_table(path, VDD, (sequence,)))
+    assert found[0] == pytest.approx(127 / 255 * span_of(0), abs=0.2e-12)

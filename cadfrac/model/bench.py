@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from cadfrac import loop_fit
 from cadfrac.model import calibration, decks, evaluate, fit, noise, relock, spice
 from cadfrac.model import loop as loops
 from cadfrac.model.fitted import FittedLoop, detector_offset_for
@@ -52,28 +53,58 @@ def run(pool, names):
         print(f"  {name}: {wall:.0f} s", file=sys.stderr)
 
 
-# The decks are started in three rounds on one pool. The ring's curves and the ladder come first,
-# because the ring's sensitivity run, the longest, needs the jitter channel's lock point from them.
-# The block decks follow, and the DTC curves go last, at the span trims that calibration picks.
+# The ladder, the detector and the DTC's span scan start at once. The ring is scanned through every band
+# at the search tap, which is all the band search reads, and only the bands that calibration picks at
+# the model's channels get a tuning curve.
 
-TUNING_DECKS = ((0, 1, 2), (3, 4, 5), (6, 7))
+def model_channels():
+    """Every channel that the second stage calibrates."""
+    channels = set(evaluate.DYNAMICS_CHANNELS) | set(evaluate.SPUR_CHANNELS) | {evaluate.JITTER_CHANNEL}
+    return channels | {(nint, 0) for nint in relock.CHANNELS}
 
 
-def ring_params(corner):
-    """The corner's loop with its measured tuning curves and taps, and the plan's values elsewhere."""
+def picked_bands(params, channels):
+    """Bands that the band search picks at the channels, from each band's frequency at the search tap."""
+    level = params.taps[calibration.SEARCH_TAP]
+    counts = [calibration.expected_count(params.frequency(level, band), calibration.BAND_CYCLES) for band in range(8)]
+    return {calibration.choose_band(counts, calibration.channel_word(nint, frac)) for nint, frac in channels}
+
+
+def ring_params(corner, pool, channels):
+    """The corner's loop with the ladder's taps, the band scan, a measured tuning curve in every band that
+    calibration picks at channels, and the plan's values elsewhere.
+
+    A band without a curve holds its scanned frequency across the window. A measured curve can move its
+    band's frequency at the search tap a little from the scan's, so the picks are taken again once the
+    curves are in, until no new band is picked.
+    """
     folder = corner.folder
-    volts, hertz = [], []
-    for band in range(8):
-        curve = fit.tuning_curve(folder / decks.tuning_file(band), corner.vdd)
-        volts.append(curve[0])
-        hertz.append(curve[1])
+    run(pool, ["taps.sp"])
+    taps = fit.tap_voltages(folder / "taps.txt")
+    pool.submit({"band_scan.sp": loop_fit.band_deck(corner, taps[calibration.SEARCH_TAP])})
+    run(pool, ["band_scan.sp"])
+    scanned = loop_fit.band_frequencies(folder / "band_scan.txt", corner.vdd)
+    volts = [[taps[0], taps[-1]] for _ in range(8)]
+    hertz = [[float(frequency)] * 2 for frequency in scanned]
     nominal = LoopParams.nominal(corner.vdd, corner.temperature)
-    return FittedLoop(
+    params = FittedLoop(
         vdd=corner.vdd, temperature=corner.temperature, tuning_temperature=corner.temperature,
         tuning_vctrl=volts, tuning_hz=hertz, drift_per_kelvin=nominal.drift_per_kelvin,
         icp_unit=nominal.icp_unit, icp_mismatch=0.0, r1=nominal.r1, c1=nominal.c1, c2=nominal.c2,
-        dtc_lsb=nominal.dtc_lsb, dtc_delay0=nominal.dtc_delay0, taps=fit.tap_voltages(folder / "taps.txt"),
-        corner=corner.name)
+        dtc_lsb=nominal.dtc_lsb, dtc_delay0=nominal.dtc_delay0, taps=taps, corner=corner.name)
+    tuned = set()
+    while new := sorted(picked_bands(params, channels) - tuned):
+        names = {f"tuning_b{band}.sp": band for band in new}
+        pool.submit({name: corner.deck(decks.vco_tuning, [band]) for name, band in names.items()})
+        run(pool, names)
+        for band in new:
+            params.tuning_vctrl[band], params.tuning_hz[band] = fit.tuning_curve(folder / decks.tuning_file(band),
+                                                                                corner.vdd)
+        tuned.update(new)
+    print(f"  tuned bands {', '.join(map(str, sorted(tuned)))}; the others from the scan at tap "
+          f"{calibration.SEARCH_TAP}", file=sys.stderr)
+    params.check()
+    return params
 
 
 def relock_bands(params):
@@ -86,15 +117,13 @@ def relock_bands(params):
 
 
 def first_stage(corner, pool):
-    """Ring, ladder and block decks; returns the fitted loop and the ring runs still going."""
-    ring = {"taps.sp": corner.deck(decks.taps)}
-    ring.update({f"tuning_{index}.sp": corner.deck(decks.vco_tuning, bands) for index, bands in enumerate(TUNING_DECKS)})
+    """Ladder, ring and block decks; returns the fitted loop and the ring runs still going."""
     scan_deck, scan_parts = corner.deck(decks.dtc_span_scan)
     schedule = decks.detector_schedule()
-    pool.submit(ring)
-    pool.submit({"detector.sp": corner.deck(decks.detector, schedule, DETECTOR_LEVEL, "detector")})
-    run(pool, ring)
-    params = ring_params(corner)
+    pool.submit({"taps.sp": corner.deck(decks.taps)})
+    pool.submit({"detector.sp": corner.deck(decks.detector, schedule, DETECTOR_LEVEL, "detector"),
+                 "dtc_scan.sp": scan_deck})
+    params = ring_params(corner, pool, model_channels())
 
     late = {}
     isf_times, bands = None, []
@@ -107,8 +136,7 @@ def first_stage(corner, pool):
         bands = relock_bands(params)
         for temperature in relock.EXTREMES:
             late[decks.tuning_deck(temperature)] = corner.deck(decks.vco_tuning, bands, temp=temperature)
-    blocks = {"dtc_scan.sp": scan_deck,
-              "pump_trims.sp": corner.deck(decks.pump_trims, DETECTOR_LEVEL),
+    blocks = {"pump_trims.sp": corner.deck(decks.pump_trims, DETECTOR_LEVEL),
               "filter.sp": corner.deck(decks.loop_filter)}
     if not corner.sample:
         blocks["preset_high.sp"] = corner.deck(decks.preset, 31, 0.0, "preset_high")
@@ -117,7 +145,6 @@ def first_stage(corner, pool):
         blocks["refbuf.sp"] = corner.deck(decks.refbuf_noise)
     if "isf.sp" in late:
         pool.submit({"isf.sp": late.pop("isf.sp")})
-    pool.submit({"dtc_scan.sp": blocks.pop("dtc_scan.sp")})
     pool.submit(blocks)
     pool.submit(late)
     run(pool, ["detector.sp", "dtc_scan.sp", *blocks])
@@ -175,9 +202,7 @@ def span_groups(spans, decks_at_most):
 
 
 def second_stage(corner, params, bands, pool):
-    channels = set(evaluate.DYNAMICS_CHANNELS) | set(evaluate.SPUR_CHANNELS) | {evaluate.JITTER_CHANNEL}
-    channels |= {(nint, 0) for nint in relock.CHANNELS}
-    codes, failures = calibrated_codes(params, channels)
+    codes, failures = calibrated_codes(params, model_channels())
     for needed in (evaluate.JITTER_CHANNEL, (12, 0)):
         if needed not in codes:
             raise BenchError(f"calibration finds no loop at {evaluate.name(*needed)}: {failures[needed]}")
