@@ -540,3 +540,94 @@ simulate. The open cases stand in ``signoff/pending``.
      - none
      - None needed.
      - ``tests/test_layout_dtc.py`` (unit counts and centroids).
+
+Review of the proposed offset loop
+----------------------------------
+
+With mismatch the pump's balance point moves away from the arbiter's threshold, and sign-data LMS
+stops inside that gap (W-4 below). An offset loop in the logic was proposed that trims the pump's
+balance or the arbiter's threshold until early averages one half over whole residue periods, before
+the gain's LMS runs. A reader with no part in the design read the proposal against the specification,
+the plan, the logic, the detector, the pump and the model, and worked cases with event models built
+on the model's own accumulator, LMS and linearised loop (nominal parameters, 0.5 ps rms of jitter a
+cycle). No ngspice, Icarus or cocotb run was made in that reading. It reproduced the proposal's
+residues (58.3, 108.1 and 137.4 ps p-p for gaps of 30, 54.7 and 76.6 ps from G = 227.5) and found
+that the gap does no harm when G already starts at Tvco/LSB (8.9 ps at every gap). The reading
+recommends the arbiter's threshold as the knob, trimmed in lock wherever LMS runs, because a step of
+it moves nothing in the analog loop. The offset loop is not built yet, so every case below is open
+and stands in ``signoff/pending`` with W-4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - W4-1
+     - Calibrated at 12.37 with a 76.6 ps gap trimmed in 2.5 ps steps, then the gap moves by 62 ps
+       (the pump's cold offset) and the DTC's LSB by 4 %. With the trim held, G stays at 246.91
+       against 237.7 and the residue is 68.4 ps p-p. It is 9.1 ps when the trim keeps stepping in
+       lock. A wake at the other temperature extreme gives the same case.
+     - high
+     - Keep the offset loop running in lock wherever LMS runs, one code per 1024-cycle window.
+     - Logic bench drift case, with the plant's gap and LSB moved after lock. Not built.
+   * - W4-2
+     - Trimmed before LMS with G at 227.5, short residue periods leave the gap 15 to 26 ps away (12.5,
+       15.5, 15.75, 12.1), and 15.5 ends at 34.4 ps p-p with G about 10 codes off.
+     - medium
+     - A coarse search first, then the trim and the fine LMS together (at most 6.2 ps left and
+       17.3 ps p-p in the same event models).
+     - Logic bench cases at 0.25, 0.5 and 0.75 with gaps of both signs. Not built.
+   * - W4-3
+     - Whole residue periods are 8192 cycles at 0.37 and 0.63 and 65536 at odd FRAC, which adds
+       57,344 cycles to a 7-step search. At 16.0 early never averages one half (the code changed in
+       63 of 64 windows), so a stop rule of "until one half" never ends.
+     - medium
+     - Fixed 1024-cycle windows, a fixed number of search steps, and the offset loop frozen where LMS
+       is frozen.
+     - Logic bench cycle count of every cold case, and a 16.0 case with a gap. Not built.
+   * - W4-4
+     - The spur bench's 76.6 ps is a lock offset, not a gap. With thresholds up to 32.5 ps off, that
+       die's gap can be 44 to 109 ps, and the pump's cold offset adds 62 ps. A 6-bit knob of 2.5 ps
+       reaches only 64 ps either way at the short end of the kit cells' 1.63 times spread.
+     - high
+     - 7 bits at a nominal 3.2 ps (2.5 to 4.1 ps, at least 160 ps either way), and cal_fail when the
+       search ends at a rail.
+     - pfd bench thresholds at both end codes at every corner and crossing; logic bench cal_fail case
+       with the gap out of reach. Not built.
+   * - W4-5
+     - The proposed model row (residue at 12.37 after calibration, at most 60 ps) passes with no
+       offset loop at a 30 ps gap (58.3 ps), and at 76.6 ps when G starts at Tvco/LSB (8.9 ps).
+     - medium
+     - The row runs the sequencer's order from G = 227.5 at 12.37, 12.5, 15.5 and 15.75, at every
+       corner and sample, beside a row on the trimmed gap (at most 7 ps).
+     - Model bench with its mismatch samples. Not built.
+   * - W4-6
+     - A 60 ps logic case tests neither end of the range nor the other sign, and the plant has no
+       knob. The bench's lock within 20,000 cycles fails once calibration takes about 27,000 cycles.
+     - medium
+     - Cases at both ends of the range and one beyond, a knob in the plant, and the lock bound set
+       from the new calibration length.
+     - Logic bench. Not built.
+   * - W4-7
+     - A pump-side knob moves the lock point: 92 cycles to settle within 1 ps after an 80 ps step,
+       and trimming in lock toggles it on integer channels, which gives -43.9 dBc at 24.4 kHz with
+       4 ps steps at 16.0.
+     - medium
+     - Use the arbiter's threshold as the knob.
+     - cp bench knob-step transient if a pump knob is ever used. Not built.
+   * - W4-8
+     - An arbiter trim of 110 ps leaves about 90 ps of the roughly 200 ps that the arbiter has before
+       reset_b clocks the early flop (arithmetic on the PFD's netlist).
+     - low
+     - Split the trim over both inputs around a fixed matched delay, or clock the flop later by the
+       trim's range.
+     - pfd bench arbiter sweep at the end codes at ff and at fast, hot and low supply. Not built.
+   * - W4-9
+     - A trim searched again on wake cannot finish within 4 us (the search takes 144 us).
+     - low
+     - Keep the trim code with the other kept codes, with a register and a manual mode.
+     - Logic bench standby and temperature wake cases. Not built.

@@ -154,3 +154,34 @@ def test_command_line(capsys, tmp_path):
     assert main(["--n", "17"]) == 1
     (tmp_path / "bad.json").write_text("[]")
     assert main(["--n", "13.37", "--params", str(tmp_path / "bad.json")]) == 1
+
+
+def _flat_bands(frequencies):
+    """Nominal parameters whose bands hold the given frequencies across the window."""
+    params = LoopParams.nominal()
+    low, high = params.taps[0], params.taps[-1]
+    params.tuning_vctrl = [[low, high] for _ in frequencies]
+    params.tuning_hz = [[frequency] * 2 for frequency in frequencies]
+    return params
+
+
+def test_picked_bands_are_the_nearest_at_the_search_tap():
+    from cadfrac.model.bench import picked_bands
+
+    frequencies = [560e6 * 1.13 ** band for band in range(8)]
+    params = _flat_bands(frequencies)
+    # 600 MHz lies nearest band 1 (633 MHz), 800 MHz nearest band 3 (808 MHz)
+    assert picked_bands(params, [(12, 0)]) == {1}
+    assert picked_bands(params, [(16, 0), (12, 0)]) == {1, 3}
+    assert picked_bands(params, [(12, 0), (16, 0)]) == {1, 3}
+    # bands in the other order move the picks with them
+    params = _flat_bands(frequencies[::-1])
+    assert picked_bands(params, [(12, 0), (16, 0)]) == {6, 4}
+
+
+def test_model_channels_hold_every_calibrated_channel():
+    from cadfrac.model.bench import model_channels
+
+    channels = model_channels()
+    assert set(evaluate.DYNAMICS_CHANNELS) <= channels and set(evaluate.SPUR_CHANNELS) <= channels
+    assert evaluate.JITTER_CHANNEL in channels and {(12, 0), (16, 0)} <= channels
