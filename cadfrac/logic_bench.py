@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TB = ROOT / "tb"
 CASES_MODULE = "test_logic_cases"
 RESET_MODULE = "test_logic_reset"
+RESET_CASE = "reset_and_absent_reference"
 TOPLEVEL = "logic_top"
 
 WORKER = """
@@ -107,12 +108,53 @@ def collect(folder, names):
         if not path.is_file():
             outcome[name] = ["no result: the case crashed"]
             continue
-        record = json.loads(path.read_text())
-        failed = list(record["failed"])
+        try:
+            failed = list(json.loads(path.read_text())["failed"])
+        except (ValueError, KeyError, TypeError) as error:
+            raise BenchError(f"unreadable {path}: {error}") from error
         if name in crashed and not failed:
             failed.append("cocotb reports the case failed")
         outcome[name] = failed
     return outcome
+
+
+def reset_result(folder):
+    """Failed checks of the reset test, and its count of unknown outputs.
+
+    The count is None unless the test ran to its end: a reset test that stopped part way has counted
+    only the outputs it reached, so it counts as a failure and gives no figure.
+    """
+    failed = collect(folder, [RESET_CASE])[RESET_CASE]
+    crashed = RESET_CASE in crashed_cases(folder / "results.xml")
+    path = folder / "reset_unknowns.json"
+    try:
+        record = json.loads(path.read_text()) if path.is_file() else {}
+    except ValueError as error:
+        raise BenchError(f"unreadable {path}: {error}") from error
+    if crashed or record.get("finished") is not True:
+        if not crashed:
+            failed.append("the reset test did not run to its end")
+        return failed, None
+    try:
+        return failed, int(record["reset_unknowns"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"no count of unknown outputs in {path}: {error}") from error
+
+
+def report(names, outcome, reset_failed, reset_unknowns):
+    """The bench's printed lines; reset_unknowns is left out when the reset test did not finish."""
+    lines = []
+    for name in names:
+        failed = outcome[name]
+        lines.append(f"{name}: {'pass' if not failed else f'{len(failed)} failed'}")
+        lines += [f"    {message}" for message in failed]
+    lines.append(f"{RESET_CASE}: {'pass' if not reset_failed else f'{len(reset_failed)} failed'}")
+    lines += [f"    {message}" for message in reset_failed]
+    failures = sum(len(failed) for failed in outcome.values()) + len(reset_failed)
+    lines += [f"cases = {len(names)}", f"failures = {failures}"]
+    if reset_unknowns is not None:
+        lines.append(f"reset_unknowns = {reset_unknowns}")
+    return lines
 
 
 def main(argv=None):
@@ -145,26 +187,13 @@ def main(argv=None):
             process.wait()
             outcome.update(collect(path, group))
         reset.wait()
-        reset_outcome = collect(reset_folder, ["reset"])
-        record = reset_folder / "reset_unknowns.json"
-        if not record.is_file():
-            raise BenchError("the reset test left no count of unknown outputs")
-        reset_unknowns = json.loads(record.read_text())["reset_unknowns"]
+        reset_failed, reset_unknowns = reset_result(reset_folder)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
-    for name in names:
-        failed = outcome[name]
-        print(f"{name}: {'pass' if not failed else f'{len(failed)} failed'}")
-        for message in failed:
-            print(f"    {message}")
-    if reset_outcome["reset"]:
-        print("reset: " + "; ".join(reset_outcome["reset"][:5]))
-    failures = sum(len(failed) for failed in outcome.values())
-    print(f"cases = {len(names)}")
-    print(f"failures = {failures}")
-    print(f"reset_unknowns = {reset_unknowns}")
+    for line in report(names, outcome, reset_failed, reset_unknowns):
+        print(line)
     print(f"wall_time_s = {time.time() - started:.0f}")
     return 0
 

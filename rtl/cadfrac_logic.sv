@@ -3,7 +3,8 @@
 // The register block takes the channel and the preset codes over APB. In automatic mode the sequencer
 // searches the band, tap and pump trim, calibrates the DTC and keeps lock, writing what it finds back
 // into the registers; in manual mode the registers drive the codes directly and LMS stays frozen.
-// Every output that reaches an analog block comes from a flop with a constant asynchronous reset.
+// rst_n is asserted asynchronously and released through a two-flop synchroniser, and every output that
+// reaches an analog block comes from a flop with a constant reset value.
 
 `timescale 1ns/1ps
 
@@ -38,7 +39,8 @@ module cadfrac_logic (
     output logic        div_en,
     output logic        pfd_en,
     output logic        out_en,
-    output logic        locked
+    output logic        locked,
+    output logic        gear
 );
 
     localparam logic [15:0] CAL_FRAC_LOW  = 16'd24248;
@@ -48,6 +50,7 @@ module cadfrac_logic (
     logic [4:0]  nint;
     logic [15:0] frac_reg, frac;
     logic [2:0]  band_reg;
+    logic [3:0]  trim_reg;
     logic [4:0]  vtap_reg;
     logic [13:0] gain;
     logic [2:0]  lms_mu;
@@ -68,23 +71,36 @@ module cadfrac_logic (
     logic [13:0] gain_next;
     logic        gain_update;
 
+    // reset release on the clock
+    logic [1:0] rst_pipe;
+    logic       rst_sync_n;
+
+    always_ff @(posedge clk_logic or negedge rst_n) begin
+        if (!rst_n)
+            rst_pipe <= 2'b00;
+        else
+            rst_pipe <= {rst_pipe[0], 1'b1};
+    end
+
+    assign rst_sync_n = rst_pipe[1];
+
     // Detector flags settle 3 ns after the reference edge and are sampled 10 ns later. The lock
     // detector takes inwin straight from its pin; early is registered once more for the LMS, whose
     // residue pipe counts that stage.
     logic early_q, pfd_valid;
 
-    always_ff @(posedge clk_logic or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(posedge clk_logic or negedge rst_sync_n) begin
+        if (!rst_sync_n)
             {early_q, pfd_valid} <= 2'b00;
         else
             {early_q, pfd_valid} <= {early, pfd_en};
     end
 
     cadfrac_registers registers (
-        .clk(clk_logic), .rst_n,
+        .clk(clk_logic), .rst_n(rst_sync_n),
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .enable, .standby, .frac_en, .manual,
-        .nint, .frac(frac_reg), .band(band_reg), .cp_trim(trim), .dtc_span(span), .vtap(vtap_reg),
+        .nint, .frac(frac_reg), .band(band_reg), .cp_trim(trim_reg), .dtc_span(span), .vtap(vtap_reg),
         .dtc_gain(gain), .lms_mu,
         .band_write, .band_value, .trim_write, .trim_value, .span_write, .span_value,
         .tap_write, .tap_value,
@@ -108,12 +124,13 @@ module cadfrac_logic (
     assign run_frac = cal_channel ? cal_frac : frac;
 
     cadfrac_sequencer sequencer (
-        .clk(clk_logic), .rst_n,
+        .clk(clk_logic), .rst_n(rst_sync_n),
         .enable, .standby, .manual, .user_word, .cal_word,
-        .band_reg, .vtap_reg, .span_reg(span), .gain_reg(gain),
+        .band_reg, .trim_reg, .vtap_reg, .span_reg(span), .gain_reg(gain),
         .count_done, .count, .in_lock, .lost, .scale_done, .scale_result,
         .vco_en, .div_en, .cp_en, .pfd_en, .preset, .ladder_en, .out_en, .locked,
         .run, .count_mode, .cal_channel, .lms_on, .lms_coarse, .band_out(band), .tap_out(vtap),
+        .trim_out(trim), .gear,
         .count_start, .count_long, .scale_start,
         .band_write, .band_value, .tap_write, .tap_value, .trim_write, .trim_value,
         .span_write, .span_value, .gain_write(gain_load), .gain_value,
@@ -121,24 +138,24 @@ module cadfrac_logic (
     );
 
     cadfrac_accumulator accumulator (
-        .clk(clk_logic), .rst_n, .run, .count_mode,
+        .clk(clk_logic), .rst_n(rst_sync_n), .run, .count_mode,
         .nint(run_nint), .frac(run_frac), .gain,
         .lms_on(lms_on && pfd_valid), .mu(lms_coarse ? 3'd0 : lms_mu), .early_q,
         .mmd_p(p), .mmd_ext(ext), .dtc_code(code), .gain_next, .gain_update
     );
 
     cadfrac_counter counter (
-        .clk(clk_logic), .rst_n, .div_toggle,
+        .clk(clk_logic), .rst_n(rst_sync_n), .div_toggle,
         .start(count_start), .long_window(count_long), .done(count_done), .count
     );
 
     // The PFD clears inwin at every reference edge, so the first sample after pfd_en rises is fresh.
     cadfrac_lock lock (
-        .clk(clk_logic), .rst_n, .watch(pfd_en), .inwin, .in_lock, .lost
+        .clk(clk_logic), .rst_n(rst_sync_n), .watch(pfd_en), .inwin, .in_lock, .lost
     );
 
     cadfrac_scale scale (
-        .clk(clk_logic), .rst_n, .start(scale_start),
+        .clk(clk_logic), .rst_n(rst_sync_n), .start(scale_start),
         .gain, .word_from(cal_word), .word_to(user_word), .done(scale_done), .result(scale_result)
     );
 

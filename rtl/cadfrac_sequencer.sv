@@ -5,7 +5,8 @@
 // and sets the pump trim. It then closes the loop, steps the DTC span until the LMS-trained G lies
 // between 200 and 255, and declares lock. Integer and near-integer channels are calibrated at a
 // fraction next to the user's, whose G is then scaled to the user's channel. Standby keeps every code
-// and wakes through the tap preset.
+// and wakes through the tap preset, with the pump at full trim and gear set for the first 150 cycles.
+// An acquisition that times out starts the calibration again, twice at most, and then stops with cal_fail.
 
 `timescale 1ns/1ps
 
@@ -19,6 +20,7 @@ module cadfrac_sequencer (
     input  logic [20:0] user_word,
     input  logic [20:0] cal_word,
     input  logic [2:0]  band_reg,
+    input  logic [3:0]  trim_reg,
     input  logic [4:0]  vtap_reg,
     input  logic [3:0]  span_reg,
     input  logic [13:0] gain_reg,
@@ -45,6 +47,8 @@ module cadfrac_sequencer (
     output logic        lms_coarse,
     output logic [2:0]  band_out,
     output logic [4:0]  tap_out,
+    output logic [3:0]  trim_out,
+    output logic        gear,
 
     output logic        count_start,
     output logic        count_long,
@@ -72,6 +76,8 @@ module cadfrac_sequencer (
     localparam logic [15:0] COARSE_CYCLES  = 16'd512;
     localparam logic [15:0] FINE_CYCLES    = 16'd1024;
     localparam logic [15:0] ACQUIRE_CYCLES = 16'd4096;
+    localparam logic [7:0]  GEAR_CYCLES    = 8'd150;
+    localparam logic [1:0]  RETRIES        = 2'd2;
     localparam logic [4:0]  SEARCH_TAP     = 5'd15;
     localparam logic [4:0]  KVCO_TAPS      = 5'd3;
     localparam logic [11:0] BAND_SCALE     = 12'd3968;
@@ -102,6 +108,9 @@ module cadfrac_sequencer (
     logic [4:0]  span_steps;
     logic        fine, scaling;
     logic        failed;
+    logic        waking;
+    logic [7:0]  gear_count;
+    logic [1:0]  retries;
 
     // count against the target: count x 31 x 65536 / 512
     logic [23:0] scaled_count;
@@ -171,10 +180,15 @@ module cadfrac_sequencer (
             fine <= 1'b0;
             scaling <= 1'b0;
             failed <= 1'b0;
+            waking <= 1'b0;
+            gear <= 1'b0;
+            gear_count <= 8'd0;
+            retries <= 2'd0;
             {vco_en, div_en, cp_en, pfd_en, preset, ladder_en, out_en, locked} <= 8'd0;
             {run, count_mode, cal_channel, lms_on, lms_coarse} <= 5'd0;
             band_out <= 3'd0;
             tap_out <= 5'd0;
+            trim_out <= 4'd8;
             {count_start, count_long, scale_start} <= 3'd0;
             {band_write, tap_write, trim_write, span_write, gain_write} <= 5'd0;
             band_value <= 3'd0;
@@ -193,6 +207,17 @@ module cadfrac_sequencer (
             tap_out <= (state == BIAS || state == BAND || state == TAP || state == BRACKET || state == KVCO)
                        ? search_tap : vtap_reg;
 
+            // wake gear
+            trim_out <= trim_reg;
+            if (gear) begin
+                if (gear_count == 8'd0) begin
+                    gear <= 1'b0;
+                end else begin
+                    gear_count <= gear_count - 8'd1;
+                    trim_out <= 4'd15;
+                end
+            end
+
             // every measurement settles first, then counts
             if (counting && count_done)
                 counting <= 1'b0;
@@ -206,6 +231,8 @@ module cadfrac_sequencer (
                     count_mode <= 1'b0;
                     cal_channel <= 1'b0;
                     failed <= 1'b0;
+                    waking <= 1'b0;
+                    retries <= 2'd0;
                     if (enable) begin
                         auto_mode <= !manual;
                         cal_start <= 1'b1;
@@ -372,6 +399,12 @@ module cadfrac_sequencer (
                         lms_coarse <= start_next == CLOSE;
                         timer <= start_next == CLOSE ? CLOSE_CYCLES : 16'd0;
                         state <= start_next;
+                        waking <= 1'b0;
+                        if (waking) begin
+                            gear <= 1'b1;
+                            gear_count <= GEAR_CYCLES - 8'd1;
+                            trim_out <= 4'd15;
+                        end
                     end
                 end
 
@@ -433,16 +466,26 @@ module cadfrac_sequencer (
                     end
                 end
 
+                // The time-out ends the 4096th cycle with the detector on.
                 ACQUIRE: begin
                     timer <= timer + 16'd1;
                     if (in_lock) begin
                         {out_en, locked} <= 2'b11;
                         done_set <= auto_mode;
+                        retries <= 2'd0;
                         state <= LOCKED;
-                    end else if (timer == ACQUIRE_CYCLES) begin
+                    end else if (timer == ACQUIRE_CYCLES - 16'd1) begin
                         lost_set <= 1'b1;
                         timer <= 16'd0;
-                        if (auto_mode) begin
+                        if (auto_mode && retries == RETRIES) begin
+                            {cp_en, pfd_en, run, lms_on} <= 4'b0000;
+                            gear <= 1'b0;
+                            trim_out <= trim_reg;
+                            state <= FAIL;
+                        end else if (auto_mode) begin
+                            retries <= retries + 2'd1;
+                            gear <= 1'b0;
+                            trim_out <= trim_reg;
                             cal_start <= 1'b1;
                             {cp_en, pfd_en, run, lms_on} <= 4'b0000;
                             {vco_en, div_en, count_mode, preset, ladder_en, cal_channel} <= 6'b111111;
@@ -461,6 +504,8 @@ module cadfrac_sequencer (
                         {out_en, locked} <= 2'b00;
                         timer <= 16'd0;
                         if (auto_mode) begin
+                            gear <= 1'b0;
+                            trim_out <= trim_reg;
                             cal_start <= 1'b1;
                             {cp_en, pfd_en, run, lms_on} <= 4'b0000;
                             {vco_en, div_en, count_mode, preset, ladder_en, cal_channel} <= 6'b111111;
@@ -484,8 +529,11 @@ module cadfrac_sequencer (
                 STOP: begin
                     timer <= timer + 16'd1;
                     {out_en, locked} <= 2'b00;
-                    if (timer == 16'd0)
+                    if (timer == 16'd0) begin
                         {cp_en, pfd_en, lms_on} <= 3'b000;
+                        gear <= 1'b0;
+                        trim_out <= trim_reg;
+                    end
                     if (timer == 16'd1)
                         {div_en, run} <= 2'b00;
                     if (timer == 16'd2) begin
@@ -501,6 +549,7 @@ module cadfrac_sequencer (
                     if (!standby) begin
                         {preset, ladder_en} <= 2'b11;
                         cal_channel <= 1'b0;
+                        waking <= 1'b1;
                         start_next <= ACQUIRE;
                         timer <= 16'd0;
                         state <= START;

@@ -22,7 +22,7 @@ ENABLE, STANDBY, FRAC_EN, MANUAL = 1, 2, 4, 8
 # packed vectors of logic_top, least significant field last
 OUTPUT_FIELDS = (("p", 4), ("ext", 1), ("code", 8), ("span", 4), ("band", 3), ("trim", 4), ("cp_en", 1),
                  ("preset", 1), ("ladder_en", 1), ("vtap", 5), ("vco_en", 1), ("div_en", 1),
-                 ("pfd_en", 1), ("out_en", 1), ("locked", 1))
+                 ("pfd_en", 1), ("out_en", 1), ("locked", 1), ("gear", 1))
 STATE_FIELDS = (("state", 4), ("count_done", 1), ("count", 11), ("gain", 14), ("scale_done", 1),
                 ("scale_result", 14), ("done", 1), ("cfg_error", 1), ("cal_fail", 1), ("lost", 1))
 DRIVE_NAMES = tuple(Drive.__dataclass_fields__)
@@ -84,6 +84,8 @@ class Bench:
         self.watchers = []
         self.trace = bool(os.environ.get("CADFRAC_TRACE"))
         self.previous_state = None
+        self.inwin = None
+        self.r1 = self.params.r1
 
     async def start(self):
         dut = self.dut
@@ -110,8 +112,11 @@ class Bench:
                 phase = phase[1:]
             for name, value in phase:
                 getattr(self.dut, name).value = value
+        # The gear's switch shorts half of R1.
+        self.params.r1 = self.r1 / 2 if out["gear"] else self.r1
         sense = self.plant.step(Drive(**{name: out[name] for name in DRIVE_NAMES}))
-        value = (sense.early << 2) | (sense.inwin << 1) | sense.div_toggle
+        inwin = sense.inwin if self.inwin is None else self.inwin
+        value = (sense.early << 2) | (inwin << 1) | sense.div_toggle
         if value != self.sense:
             self.dut.sense.value = value
             self.sense = value
@@ -133,6 +138,14 @@ class Bench:
         for _ in range(cycles):
             await self.step()
         return self.last
+
+    async def drive_inwin(self, pattern):
+        """Step once for each value of pattern, with inwin forced to it; return the cycles seen."""
+        seen = []
+        for value in pattern:
+            self.inwin = value
+            seen.append(await self.step())
+        return seen
 
     async def run_until(self, condition, limit):
         """Step until condition(cycle) holds; return the cycles taken, or None past limit."""

@@ -15,12 +15,12 @@ module logic_top (
     output logic        pready,
     output logic        pslverr,
     output logic        clk_logic,
-    output logic [36:0] outputs,
+    output logic [37:0] outputs,
     output logic [48:0] state
 );
 
     logic [3:0] p, trim, span;
-    logic       ext, cp_en, preset, ladder_en, vco_en, div_en, pfd_en, out_en, locked;
+    logic       ext, cp_en, preset, ladder_en, vco_en, div_en, pfd_en, out_en, locked, gear;
     logic [7:0] code;
     logic [2:0] band;
     logic [4:0] vtap;
@@ -38,11 +38,11 @@ module logic_top (
         .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .early(sense[2]), .inwin(sense[1]), .div_toggle(sense[0]),
         .p, .ext, .code, .span, .band, .trim, .cp_en, .preset, .ladder_en, .vtap,
-        .vco_en, .div_en, .pfd_en, .out_en, .locked
+        .vco_en, .div_en, .pfd_en, .out_en, .locked, .gear
     );
 
     assign outputs = {p, ext, code, span, band, trim, cp_en, preset, ladder_en, vtap,
-                      vco_en, div_en, pfd_en, out_en, locked};
+                      vco_en, div_en, pfd_en, out_en, locked, gear};
 
     assign state = {dut.sequencer.state, dut.counter.done, dut.counter.count, dut.gain,
                     dut.scale.done, dut.scale.result, dut.registers.done, dut.registers.cfg_error,

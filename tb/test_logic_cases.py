@@ -15,6 +15,8 @@ PP_LIMIT = 30e-12          # plant phase error p-p, no detector offset
 PP_OFFSET_LIMIT = 40e-12   # with 7 ps of static detector offset, which adds the LMS dead zone
 GAIN_LIMIT = 1.0           # codes from Tvco / LSB, no detector offset
 RELOCK_LIMIT = 400         # cycles from wake to lock
+GEAR_CYCLES = 150          # cycles of full pump trim and gear after the pump starts on a wake
+ACQUIRE_CYCLES = 4096      # cycles an acquisition waits for lock
 
 
 def gain_tolerance(params, span, frac, offset):
@@ -168,7 +170,7 @@ async def offset_frac_16(dut):
 
 # manual mode as the loop bench drives it, and refused channels
 
-async def manual_start(bench, nint, frac, codes, gain, checks, watch=None):
+async def manual_start(bench, nint, frac, codes, gain, checks, watch=None, lock=True):
     await bench.start()
     await bench.write(VTAP, codes.tap)
     await bench.write(CTRL, MANUAL | (FRAC_EN if frac else 0))
@@ -180,8 +182,9 @@ async def manual_start(bench, nint, frac, codes, gain, checks, watch=None):
     if watch:
         bench.watchers.append(watch)
     await bench.write(CTRL, MANUAL | (FRAC_EN if frac else 0) | ENABLE)
-    taken = await bench.run_until(lambda cycle: cycle.out["locked"], 300)
-    checks.check(taken is not None, "manual start not locked within 300 cycles of enable")
+    if lock:
+        taken = await bench.run_until(lambda cycle: cycle.out["locked"], 300)
+        checks.check(taken is not None, "manual start not locked within 300 cycles of enable")
 
 
 @cocotb.test()
@@ -202,6 +205,8 @@ async def manual_mode(dut):
             edges["preset_off"] = cycle.number
         if "ladder_off" not in edges and not cycle.out["ladder_en"]:
             edges["ladder_off"] = cycle.number
+        if "gear" not in edges and cycle.out["gear"]:
+            edges["gear"] = cycle.number
 
     try:
         await manual_start(bench, nint, frac, codes, gain, checks, watch)
@@ -211,6 +216,7 @@ async def manual_mode(dut):
         checks.check(edges.get("preset_off") == edges.get("ladder_off") == edges.get("cp_en"),
                      f"preset not released as the loop closes: {edges}")
         errors, gains = await hold_lock(bench, 1000, checks)
+        checks.check("gear" not in edges, f"gear set at a manual start, cycle {edges.get('gear')}")
         out = bench.last.out
         checks.check((out["band"], out["trim"], out["span"], out["vtap"]) ==
                      (codes.band, codes.trim, codes.span, codes.tap), f"manual codes changed: {out}")
@@ -247,6 +253,104 @@ async def frac_refused_at_16(dut):
         checks.check((await bench.read(STATUS)) & 8, "a fraction at NINT 16 did not set cfg_error")
         checks.check(await bench.read(FRAC) == 0, "a fraction at NINT 16 was taken")
         await hold_lock(bench, 100, checks)
+    finally:
+        checks.save()
+
+
+# wake gear: full pump trim and half of R1 for the first cycles after a wake
+
+@cocotb.test()
+async def wake_gear(dut):
+    checks = Checks("wake_gear")
+    params = LoopParams.nominal()
+    bench = Bench(dut, params)
+    # an integer channel, whose calibration restarts the loop through the same preset as a wake
+    nint, frac = 16, 0
+    control = ENABLE | FRAC_EN
+    geared = []
+    bench.watchers.append(lambda cycle: cycle.out["gear"] and geared.append(STATES[cycle.seq["state"]]))
+    try:
+        _, locked = await cold_start(bench, nint, frac, checks)
+        if not locked:
+            return
+        await hold_lock(bench, 300, checks)
+        checks.check(not geared, f"gear set during calibration or lock, in {sorted(set(geared))}")
+        trim = bench.last.out["trim"]
+        checks.check(await bench.read(CPTRIM) == trim, "trim port differs from CPTRIM in lock")
+
+        await bench.write(CTRL, control | STANDBY)
+        await bench.run_until(in_state("STANDBY"), 10)
+        await bench.run(20)
+        bench.keep = 1000
+        bench.history.clear()
+        await bench.write(CTRL, control)
+        taken = await bench.run_until(lambda cycle: cycle.out["locked"], RELOCK_LIMIT)
+        checks.check(taken is not None, f"no relock within {RELOCK_LIMIT} cycles of a wake with the gear")
+        await bench.run(300)
+        history = bench.history
+        pump = next((k for k, cycle in enumerate(history) if cycle.out["cp_en"]), None)
+        gear = [k for k, cycle in enumerate(history) if cycle.out["gear"]]
+        checks.check(pump is not None and gear == list(range(pump, pump + GEAR_CYCLES)),
+                     f"gear high {len(gear)} cycles from {gear[:1]}, pump on at {pump}")
+        full = [k for k in gear if history[k].out["trim"] == 15]
+        checks.check(full == gear, f"trim below 15 on {len(gear) - len(full)} gear cycles")
+        others = {cycle.out["trim"] for k, cycle in enumerate(history) if k not in gear}
+        checks.check(others == {trim}, f"trim {sorted(others)} outside the gear, calibrated {trim}")
+        lock_at = next((k for k, cycle in enumerate(history) if cycle.out["locked"]), len(history))
+        dropped = [cycle.number for cycle in history[lock_at:] if not cycle.out["locked"]]
+        checks.check(not dropped, f"lock dropped at cycle {dropped[:1]} after the relock")
+        errors = [cycle.error for cycle in history[-200:] if cycle.error is not None]
+        pp = peak_to_peak(errors)
+        checks.check(pp <= PP_LIMIT, f"phase error {pp * 1e12:.1f} ps p-p once the gear is off")
+        checks.check(bench.last.seq["state"] == STATE["LOCKED"], "not locked after the gear")
+        cocotb.log.info(f"wake_gear: relocked {taken} cycles after wake, pump at {pump}, trim {trim}")
+    finally:
+        checks.save()
+
+
+# lock detector counts on directed inwin patterns
+
+@cocotb.test()
+async def lock_counts(dut):
+    checks = Checks("lock_counts")
+    params = LoopParams.nominal()
+    bench = Bench(dut, params)
+    nint, frac = 13, 16384
+    codes = cal.calibrate(params, nint, frac)
+    gain = round(64 * ideal_gain(params, codes.span, nint, frac))
+
+    # The value driven at step k is sampled at the edge after it: a flop it sets shows at step k + 1,
+    # and locked, which the sequencer takes from the detector, at step k + 2.
+    def locked(cycles):
+        return [cycle.out["locked"] for cycle in cycles]
+
+    try:
+        bench.inwin = 0
+        await manual_start(bench, nint, frac, codes, gain, checks, lock=False)
+        taken = await bench.run_until(lambda cycle: cycle.out["pfd_en"], 40)
+        checks.check(taken is not None, "pfd_en did not rise after a manual enable")
+        await bench.drive_inwin([0] * 8)
+
+        seen = await bench.drive_inwin([1] * 63 + [0] * 4)
+        checks.check(not any(locked(seen)), f"lock declared on 63 hits, locked {locked(seen)[60:]}")
+
+        seen = await bench.drive_inwin([1] * 80)
+        first = locked(seen).index(1) if any(locked(seen)) else None
+        checks.check(first == 65, f"locked rose at step {first} of 64 hits, not 65")
+        checks.check(all(locked(seen)[65:]), "lock dropped while inwin stayed high")
+
+        for pattern in ([0, 0, 0, 1], [0, 1, 0, 0, 1], [0, 0, 1, 0, 0, 0, 1]):
+            seen = await bench.drive_inwin(pattern + [1] * 4)
+            checks.check(all(locked(seen)), f"lock lost on misses {pattern}, which end in a hit")
+
+        seen = await bench.drive_inwin([0] * 8)
+        checks.check(locked(seen)[:6] == [1, 1, 1, 1, 0, 0], f"four misses gave locked {locked(seen)}")
+        checks.check(bench.last.seq["lost"] == 1, "STATUS.lost not set by the fourth miss")
+        checks.check(not bench.last.out["out_en"], "out_en still high once lock is lost")
+
+        seen = await bench.drive_inwin([1] * 70)
+        first = locked(seen).index(1) if any(locked(seen)) else None
+        checks.check(first == 65, f"relock at step {first} of 64 hits, not 65")
     finally:
         checks.save()
 
@@ -331,6 +435,64 @@ async def stale_inwin_wake(dut):
         enabled = next((cycle.number for cycle in bench.history if cycle.out["pfd_en"]), None)
         checks.check(taken is not None and enabled is not None and bench.last.number - enabled >= 64,
                      f"lock declared {None if enabled is None else bench.last.number - enabled} cycles after pfd_en")
+    finally:
+        checks.save()
+
+
+# an acquisition that never sees inwin: wake time-out, then bounded retries
+
+def runs(cycles, state):
+    """Lengths of the stretches of cycles spent in state."""
+    lengths, length = [], 0
+    for cycle in cycles:
+        if cycle.seq["state"] == STATE[state]:
+            length += 1
+        elif length:
+            lengths.append(length)
+            length = 0
+    return lengths + ([length] if length else [])
+
+
+@cocotb.test()
+async def wake_timeout(dut):
+    checks = Checks("wake_timeout")
+    params = LoopParams.nominal()
+    bench = Bench(dut, params)
+    nint, frac = 14, 32768
+    control = ENABLE | FRAC_EN
+    try:
+        _, locked = await cold_start(bench, nint, frac, checks)
+        if not locked:
+            return
+        await bench.write(CTRL, control | STANDBY)
+        await bench.run_until(in_state("STANDBY"), 10)
+        await bench.run(20)
+        bench.inwin = 0
+        bench.keep = 3 * COLD_LIMIT
+        bench.history.clear()
+        await bench.write(CTRL, control)
+        taken = await bench.run_until(in_state("BAND"), ACQUIRE_CYCLES + 100)
+        checks.check(taken is not None, "the wake did not time out into the band search")
+        pfd = [cycle.out["pfd_en"] for cycle in bench.history]
+        on = pfd.index(1) if 1 in pfd else None
+        width = pfd[on:].index(0) if on is not None and 0 in pfd[on:] else None
+        checks.check(width == ACQUIRE_CYCLES, f"the wake's detector ran {width} cycles, not {ACQUIRE_CYCLES}")
+        await bench.run(1)
+        checks.check(bench.last.seq["lost"] == 1, "STATUS.lost not set by the time-out")
+
+        taken = await bench.run_until(in_state("FAIL", "LOCKED"), 2 * COLD_LIMIT)
+        checks.check(taken is not None and bench.last.seq["state"] == STATE["FAIL"],
+                     f"retries did not end in FAIL (state {STATES[bench.last.seq['state']]})")
+        acquisitions = runs(bench.history, "ACQUIRE")
+        searches = len(runs(bench.history, "BAND"))
+        checks.check(acquisitions == [ACQUIRE_CYCLES] * 3, f"acquisitions of {acquisitions} cycles, not 3 of {ACQUIRE_CYCLES}")
+        checks.check(searches == 2, f"{searches} band searches, not 2")
+        await bench.run(3)
+        out, seq = bench.last.out, bench.last.seq
+        checks.check(seq["cal_fail"] == 1 and seq["done"] == 0, f"cal_fail {seq['cal_fail']} done {seq['done']}")
+        running = [name for name in ("vco_en", "div_en", "cp_en", "pfd_en", "preset", "ladder_en", "out_en",
+                                     "locked", "gear") if out[name]]
+        checks.check(not running, f"still driven after the retries: {running}")
     finally:
         checks.save()
 
@@ -423,6 +585,9 @@ async def temperature_case(dut, name, start, end, nint=14, frac=32768, ramp=2000
         await bench.write(CTRL, ENABLE | FRAC_EN)
         taken = await bench.run_until(in_state("LOCKED"), RELOCK_LIMIT)
         checks.check(taken is not None, f"no relock within {RELOCK_LIMIT} cycles of a wake at {end} C")
+        gear = await bench.run_until(lambda cycle: not cycle.out["gear"], GEAR_CYCLES + 1)
+        checks.check(gear is not None, "gear still high 150 cycles after relock")
+        checks.check(bench.last.out["locked"] == 1, "lock dropped as the gear ended")
         checks.check("BAND" not in visited, "wake went back to the band search")
         out = bench.last.out
         checks.check((out["band"], out["vtap"], out["trim"], out["span"]) ==
@@ -497,6 +662,14 @@ async def standby_100(dut):
                 misses.append(f"round {round_number}: G changed across standby")
             if any(cycle.out["out_en"] and not cycle.out["locked"] for cycle in history):
                 misses.append(f"round {round_number}: out_en before lock")
+            await bench.run_until(lambda cycle: not cycle.out["gear"], GEAR_CYCLES + 1)
+            gear = [k for k, cycle in enumerate(bench.history) if cycle.out["gear"]]
+            full = [k for k, cycle in enumerate(bench.history) if cycle.out["trim"] == 15]
+            pump = next((k for k, cycle in enumerate(bench.history) if cycle.out["cp_en"]), None)
+            if pump is None or gear != list(range(pump, pump + GEAR_CYCLES)) or (full != gear and ports["trim"] != 15):
+                misses.append(f"round {round_number}: gear on {len(gear)} cycles from {gear[:1]}, pump at {pump}")
+            if not bench.last.out["locked"]:
+                misses.append(f"round {round_number}: lock dropped as the gear ended")
             now = {name: bench.last.out[name] for name in ports}
             if now != ports:
                 misses.append(f"round {round_number}: codes {now}, kept {ports}")

@@ -5,7 +5,7 @@ import os
 import random
 
 import cocotb
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import LogicArray
 
 from cadfrac_tb import CTRL, ENABLE, FRAC, FRAC_EN, MANUAL, NINT, OUTPUT_FIELDS, Checks
@@ -30,8 +30,9 @@ def unknown_ports(dut):
 
 @cocotb.test()
 async def reset_and_absent_reference(dut):
-    checks = Checks("reset")
+    checks = Checks("reset_and_absent_reference")
     unknowns = 0
+    finished = False
 
     def count(stage):
         nonlocal unknowns
@@ -69,9 +70,19 @@ async def reset_and_absent_reference(dut):
         dut.rst_n.value = 1
         await Timer(200, unit="ns")
         count("reset released, no clock")
+        checks.check(dut.dut.rst_sync_n.value == 0, "the logic left reset with no clock edge")
 
-        # reference starts, then automatic calibration runs on arbitrary detector flags
+        # the synchronised reset lets go on the second rising edge
         dut.clock_run.value = 1
+        released = None
+        for edge in range(1, 4):
+            await RisingEdge(dut.clk_logic)
+            await Timer(1, unit="ns")
+            if released is None and dut.dut.rst_sync_n.value == 1:
+                released = edge
+        checks.check(released == 2, f"reset released at rising edge {released}, not 2")
+
+        # automatic calibration on arbitrary detector flags
         await clocked(20, sense=0)
         await write(NINT, 13)
         await write(FRAC, 16384)
@@ -88,6 +99,7 @@ async def reset_and_absent_reference(dut):
         dut.rst_n.value = 0
         await Timer(1, unit="ns")
         count("reset with the reference absent")
+        checks.check(dut.dut.rst_sync_n.value == 0, "reset not asserted at once with the reference absent")
         dut.rst_n.value = 1
         await Timer(100, unit="ns")
         count("released with the reference absent")
@@ -102,9 +114,10 @@ async def reset_and_absent_reference(dut):
         dut.sense.value = LogicArray("XXX")
         await Timer(1000, unit="ns")
         count("reference absent in manual mode")
+        finished = True
     finally:
         checks.save()
         folder = os.environ.get("CADFRAC_RESULTS")
         if folder:
             with open(os.path.join(folder, "reset_unknowns.json"), "w") as handle:
-                json.dump({"reset_unknowns": unknowns}, handle)
+                json.dump({"reset_unknowns": unknowns, "finished": finished}, handle)

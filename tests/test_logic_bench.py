@@ -17,7 +17,8 @@ def test_cases_are_found_in_order():
     names = logic_bench.case_names()
     assert names[0] == "cold_12_37"
     for name in ("offset_0_25", "offset_0_37", "offset_0_50", "offset_0_75", "offset_frac_16",
-                 "stopped_divider", "stale_inwin_wake", "cal_fail_band", "standby_100"):
+                 "stopped_divider", "stale_inwin_wake", "cal_fail_band", "standby_100", "lock_counts",
+                 "wake_timeout", "wake_gear"):
         assert name in names
     assert len(names) == len(set(names))
 
@@ -60,3 +61,53 @@ def test_missing_or_garbled_results_fail(tmp_path):
     (tmp_path / "results.xml").write_text("<testsuites><testcase")
     with pytest.raises(logic_bench.BenchError):
         logic_bench.collect(tmp_path, ["alpha"])
+
+
+RESET_XML = """<testsuites><testsuite name="all">
+<testcase name="reset_and_absent_reference" classname="test_logic_reset"{body}
+</testsuite></testsuites>"""
+
+
+def reset_folder(folder, crashed, finished, unknowns=0, failed=()):
+    body = '><error message="raised after the third check"/></testcase>' if crashed else "/>"
+    (folder / "results.xml").write_text(RESET_XML.format(body=body))
+    write(folder, logic_bench.RESET_CASE, list(failed))
+    (folder / "reset_unknowns.json").write_text(json.dumps({"reset_unknowns": unknowns, "finished": finished}))
+
+
+def figures(lines):
+    return dict(line.split(" = ") for line in lines if " = " in line)
+
+
+def test_a_finished_reset_test_gives_its_count(tmp_path):
+    reset_folder(tmp_path, crashed=False, finished=True, unknowns=3, failed=["running: unknown ['code']"])
+    failed, unknowns = logic_bench.reset_result(tmp_path)
+    assert (len(failed), unknowns) == (1, 3)
+    reset_folder(tmp_path, crashed=False, finished=True)
+    failed, unknowns = logic_bench.reset_result(tmp_path)
+    assert figures(logic_bench.report(["alpha"], {"alpha": []}, failed, unknowns)) == \
+        {"cases": "1", "failures": "0", "reset_unknowns": "0"}
+
+
+def test_a_crashed_reset_test_fails_and_gives_no_count(tmp_path):
+    # the test raised after its third check, with no unknown output counted so far
+    reset_folder(tmp_path, crashed=True, finished=False)
+    failed, unknowns = logic_bench.reset_result(tmp_path)
+    assert failed and unknowns is None
+    lines = logic_bench.report(["alpha"], {"alpha": []}, failed, unknowns)
+    assert figures(lines) == {"cases": "1", "failures": "1"}
+    assert not any(line.startswith("reset_unknowns") for line in lines)
+
+
+def test_an_unfinished_or_missing_reset_record_fails(tmp_path):
+    reset_folder(tmp_path, crashed=False, finished=False)
+    assert logic_bench.reset_result(tmp_path)[1] is None
+    assert logic_bench.reset_result(tmp_path)[0] == ["the reset test did not run to its end"]
+    (tmp_path / "reset_unknowns.json").unlink()
+    assert logic_bench.reset_result(tmp_path) == (["the reset test did not run to its end"], None)
+    (tmp_path / f"{logic_bench.RESET_CASE}.json").unlink()
+    failed, unknowns = logic_bench.reset_result(tmp_path)
+    assert len(failed) == 2 and unknowns is None
+    (tmp_path / "reset_unknowns.json").write_text("{")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.reset_result(tmp_path)

@@ -1,5 +1,6 @@
 """Accumulator, DTC code pairing, LMS, gain scaling and register checks of the RTL in Icarus."""
 
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -27,7 +28,7 @@ module bench;
 
     cadfrac_logic dut (.clk_logic(clk), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
         .pready, .pslverr, .early(1'b0), .inwin(1'b0), .div_toggle(1'b0), .p, .ext, .code, .span,
-        .band, .trim, .cp_en, .preset, .ladder_en, .vtap, .vco_en, .div_en, .pfd_en, .out_en, .locked);
+        .band, .trim, .cp_en, .preset, .ladder_en, .vtap, .vco_en, .div_en, .pfd_en, .out_en, .locked, .gear());
 
     always #10 clk = !clk;
 
@@ -230,3 +231,41 @@ def test_gain_scaling_matches_the_model(tmp_path, gain, word_from, word_to):
     bench = SCALE.replace("GAIN", str(gain)).replace("FROM", str(word_from)).replace("TO", str(word_to))
     lines = [line for line in simulate(tmp_path, "", bench) if line.startswith("result")]
     assert lines == [f"result {cal.scale_gain(gain, word_from, word_to)}"]
+
+
+def flops(tmp_path):
+    """Every flop bit of the flattened logic as Yosys reads it, with its reset net and reset value."""
+    netlist = tmp_path / "logic.json"
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    script = (f"read_slang {sources} --top cadfrac_logic; hierarchy -top cadfrac_logic; proc; flatten; "
+              f"opt_clean; write_json {netlist}")
+    subprocess.run(["yosys", "-q", "-p", script], check=True, capture_output=True, text=True)
+    module = json.loads(netlist.read_text())["modules"]["cadfrac_logic"]
+    names = {}
+    for name, net in module["netnames"].items():
+        for bit in net["bits"]:
+            names.setdefault(bit, set()).add(name)
+    found = []
+    for cell in module["cells"].values():
+        kind = cell["type"]
+        if "ff" not in kind and "latch" not in kind:
+            continue
+        connections = cell["connections"]
+        load = connections.get("ALOAD", [None])[0]
+        for bit, value in zip(connections["Q"], connections.get("AD", [None] * len(connections["Q"]))):
+            found.append((kind, names.get(load, set()), int(cell["parameters"].get("ALOAD_POLARITY", "1"), 2),
+                          value, names.get(bit, set())))
+    return found
+
+
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not installed")
+def test_every_flop_takes_the_synchronised_reset(tmp_path):
+    found = flops(tmp_path)
+    assert len(found) > 400
+    assert {kind for kind, *_ in found} == {"$aldff"}
+    assert all(polarity == 0 and value in ("0", "1") for _, _, polarity, value, _ in found)
+    raw = [outputs for _, load, _, _, outputs in found if "rst_n" in load]
+    synced = [outputs for _, load, _, _, outputs in found if "rst_sync_n" in load]
+    # only the two synchroniser flops see rst_n itself
+    assert len(raw) == 2 and all("rst_pipe" in outputs for outputs in raw)
+    assert len(synced) == len(found) - 2
