@@ -34,7 +34,8 @@ module cosim_top #(
     output logic       div_en,
     output logic       pfd_en,
     output logic       out_en,
-    output logic       locked
+    output logic       locked,
+    output logic       gear
 );
 
     logic        rst_n = 1'b0;
@@ -53,7 +54,8 @@ module cosim_top #(
         .early, .inwin, .div_toggle,
         .p, .ext, .code, .span, .band, .trim, .cp_en(cp_en_logic),
         .preset(preset_logic), .ladder_en(ladder_en_logic), .vtap,
-        .vco_en(vco_en_logic), .div_en(div_en_logic), .pfd_en(pfd_en_logic), .out_en(out_en_logic), .locked
+        .vco_en(vco_en_logic), .div_en(div_en_logic), .pfd_en(pfd_en_logic), .out_en(out_en_logic), .locked,
+        .gear
     );
 
     // Release on a reference edge

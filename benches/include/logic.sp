@@ -2,7 +2,7 @@
 
 .subckt logic clk_logic early inwin div_toggle p0 p1 p2 p3 ext code0 code1 code2 code3 code4 code5 code6 code7
 + span0 span1 span2 span3 band0 band1 band2 trim0 trim1 trim2 trim3 cp_en preset ladder_en vtap0 vtap1 vtap2
-+ vtap3 vtap4 vco_en div_en pfd_en out_en locked vdd vss
++ vtap3 vtap4 vco_en div_en pfd_en out_en locked gear vdd vss
 
 * inputs
 xbuf_clk_logic clk_logic vss vss vdd vdd clk_logic_buf sky130_fd_sc_hd__buf_2
@@ -16,15 +16,15 @@ abridge_in [clk_logic_buf early_buf inwin_buf div_toggle_buf] [clk_logic_d early
 alogic [clk_logic_d early_d inwin_d div_toggle_d]
 + [p3_d p2_d p1_d p0_d ext_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d span3_d span2_d
 + span1_d span0_d band2_d band1_d band0_d trim3_d trim2_d trim1_d trim0_d cp_en_d preset_d ladder_en_d vtap4_d
-+ vtap3_d vtap2_d vtap1_d vtap0_d vco_en_d div_en_d pfd_en_d out_en_d locked_d] logic_cosim
++ vtap3_d vtap2_d vtap1_d vtap0_d vco_en_d div_en_d pfd_en_d out_en_d locked_d gear_d] logic_cosim
 
 * outputs
 abridge_out [p0_d p1_d p2_d p3_d ext_d code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d
 + span0_d span1_d span2_d span3_d band0_d band1_d band2_d trim0_d trim1_d trim2_d trim3_d cp_en_d preset_d
-+ ladder_en_d vtap0_d vtap1_d vtap2_d vtap3_d vtap4_d vco_en_d div_en_d pfd_en_d out_en_d locked_d]
++ ladder_en_d vtap0_d vtap1_d vtap2_d vtap3_d vtap4_d vco_en_d div_en_d pfd_en_d out_en_d locked_d gear_d]
 + [p0_a p1_a p2_a p3_a ext_a code0_a code1_a code2_a code3_a code4_a code5_a code6_a code7_a span0_a span1_a
 + span2_a span3_a band0_a band1_a band2_a trim0_a trim1_a trim2_a trim3_a cp_en_a preset_a ladder_en_a vtap0_a
-+ vtap1_a vtap2_a vtap3_a vtap4_a vco_en_a div_en_a pfd_en_a out_en_a locked_a] logic_dac
++ vtap1_a vtap2_a vtap3_a vtap4_a vco_en_a div_en_a pfd_en_a out_en_a locked_a gear_a] logic_dac
 xbuf_p0 p0_a vss vss vdd vdd p0 sky130_fd_sc_hd__buf_2
 xbuf_p1 p1_a vss vss vdd vdd p1 sky130_fd_sc_hd__buf_2
 xbuf_p2 p2_a vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2
@@ -62,6 +62,7 @@ xbuf_div_en div_en_a vss vss vdd vdd div_en sky130_fd_sc_hd__buf_2
 xbuf_pfd_en pfd_en_a vss vss vdd vdd pfd_en sky130_fd_sc_hd__buf_2
 xbuf_out_en out_en_a vss vss vdd vdd out_en sky130_fd_sc_hd__buf_2
 xbuf_locked locked_a vss vss vdd vdd locked sky130_fd_sc_hd__buf_2
+xbuf_gear gear_a vss vss vdd vdd gear sky130_fd_sc_hd__buf_2
 
 * The input bridge has one threshold because an X between two levels would reach the logic as an
 * extra clock edge. It acts at the first time point past the threshold, so it adds up to a time step
