@@ -466,7 +466,7 @@ module cadfrac_sequencer (
                     end
                 end
 
-                // The time-out ends the 4096th cycle with the detector on.
+                // Entered with the timer at 0, so the time-out comes exactly 4096 cycles later.
                 ACQUIRE: begin
                     timer <= timer + 16'd1;
                     if (in_lock) begin
@@ -479,13 +479,9 @@ module cadfrac_sequencer (
                         timer <= 16'd0;
                         if (auto_mode && retries == RETRIES) begin
                             {cp_en, pfd_en, run, lms_on} <= 4'b0000;
-                            gear <= 1'b0;
-                            trim_out <= trim_reg;
                             state <= FAIL;
                         end else if (auto_mode) begin
                             retries <= retries + 2'd1;
-                            gear <= 1'b0;
-                            trim_out <= trim_reg;
                             cal_start <= 1'b1;
                             {cp_en, pfd_en, run, lms_on} <= 4'b0000;
                             {vco_en, div_en, count_mode, preset, ladder_en, cal_channel} <= 6'b111111;
