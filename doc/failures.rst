@@ -720,6 +720,23 @@ G held off Tvco / LSB by the detector offset
    left (logic bench, 13.5). That is the dead zone the phase-error budget already carries (14 ps), so
    the logic is unchanged and the bench's limit on G follows the dead zone.
 
+Reset released off the clock
+   rst_n went straight to every flop's asynchronous reset, so a release close to a clk_logic edge could
+   let some flops leave reset one edge before others. rst_n now clears a two-flop synchroniser, and
+   every other flop takes its reset from the synchroniser's output, which is released on the clock.
+
+Reset test that stopped part way passed
+   The bench looked for the reset test's record under the name reset while cocotb calls the test
+   reset_and_absent_reference, and the reset test's failed checks never reached failures. With a raise
+   after the test's third check the bench printed failures 0 and reset_unknowns 0 and exited 0 (logic
+   bench at 9dc64c9, one case and the reset test). The reset test now records whether it reached its
+   end, and a crashed or unfinished run counts as a failure and prints no reset_unknowns.
+
+Recalibration without end
+   In automatic mode every acquisition that timed out started the band search again, so a loop whose
+   inwin never rises calibrated for ever. Two recalibrations are now allowed, and the third time-out
+   in a row stops the sequence with cal_fail.
+
 Model
 -----
 

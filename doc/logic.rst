@@ -27,9 +27,12 @@ keeps lock and takes the PLL in and out of standby. All of it is SystemVerilog u
    * - ``cadfrac_scale``
      - G moved from one channel's VCO period to another's
 
-Reset is asserted asynchronously and released on the clock, every flop has a constant reset value,
-and every output that reaches an analog block comes straight from a flop. The outputs are therefore
-known from the moment rst_n falls, with or without a reference.
+Reset is asserted asynchronously and released on the clock. rst_n clears a two-flop synchroniser at
+once, and every other flop takes its reset from the synchroniser's output (rst_sync_n), which rises on
+the second rising clk_logic edge after rst_n rises. The whole design therefore leaves reset on one
+edge, and the first APB write that is taken is the one sampled on the third rising edge. Every flop
+has a constant reset value and every output that reaches an analog block comes straight from a flop,
+so the outputs are known from the moment rst_n falls, with or without a reference.
 
 Ports
 -----
@@ -64,7 +67,7 @@ Ports
      - DTC code, round(G (1 - r)) limited to 255
    * - span[3:0], band[2:0], trim[3:0], vtap[4:0]
      - out
-     - DTC span trim, VCO band, pump trim, ladder tap
+     - DTC span trim, VCO band, pump trim (15 while gear is high), ladder tap
    * - cp_en, preset, ladder_en, vco_en, div_en, pfd_en
      - out
      - pump, preset switches, ladder, ring header, divider, detector
@@ -74,6 +77,9 @@ Ports
    * - locked
      - out
      - lock declared
+   * - gear
+     - out
+     - wake gear, closes the switch across half of R1
 
 Registers
 ---------
@@ -191,10 +197,15 @@ for FRAC below 2048 or above 63488, it is calibrated at N + 0.37 (or N + 0.63 wh
 one half, and 15.63 for NINT = 16), and G is then moved to the user's period as
 G x word_cal / word_user, rounded. The span judgement always uses that scaled G.
 
-Calibration stops with cal_fail, every enable low, in these cases: the tap search ends at tap 31 (the
-band is still too fast at 0.7 VDD) or at tap 0 with a count below the target (too slow at 0.2 VDD);
-the ideal trim lies more than half a step outside 0 to 15, or D is not positive; the span would have
-to step past 0 or 15, or more than 16 span steps were taken. Clearing enable leaves the failure.
+Calibration stops with cal_fail, every enable low, in these cases:
+
+* the tap search ends at tap 31 (the band is still too fast at 0.7 VDD) or at tap 0 with a count
+  below the target (too slow at 0.2 VDD)
+* the ideal trim lies more than half a step outside 0 to 15, or D is not positive
+* the span would have to step past 0 or 15, or more than 16 span steps were taken
+* a third acquisition in a row times out (see below)
+
+Clearing enable leaves the failure.
 
 Accumulator and DTC gain
 ------------------------
@@ -224,9 +235,17 @@ Lock, loss and recalibration
 
 Lock is declared after 64 consecutive cycles with inwin set, and lost at the fourth consecutive cycle
 without it. The detector counts from the first edge after pfd_en rises, because the PFD clears inwin at
-every reference edge and a value held over standby never reaches the count. When lock is lost in
-automatic mode, lost is set, out_en falls on the same edge and the band search starts again. A wake
-that has not locked within 4096 cycles does the same.
+every reference edge and a value held over standby never reaches the count. The detector sets its
+in_lock flag on the edge that samples the 64th hit, and the sequencer raises locked and out_en one edge
+later. The fourth miss drops locked on the edge that samples it. When lock is lost in automatic mode,
+lost is set, out_en falls on the same edge and the band search starts again.
+
+An acquisition (after a calibration or a wake) that has not locked after 4096 cycles with the detector
+on times out and sets lost. In automatic mode it then starts the band search again, and we allow two
+such recalibrations. When the third acquisition in a row times out, the sequencer stops with cal_fail
+instead of searching for ever on a loop whose inwin never rises. Lock, or a new enable from off,
+clears the count.
+In manual mode a time-out only sets lost and the detector keeps waiting.
 
 Standby and wake
 ----------------
@@ -237,6 +256,16 @@ the channel stay in their registers. Clearing standby presets vctrl and C1 from 
 cycles (0.5 us), then starts the ring, the divider and the accumulator together, and two cycles later
 the pump and detector; out_en rises when lock is declared. Clearing enable from any running state
 takes the same order down to off.
+
+A wake from standby also runs the wake gear. On the edge that raises cp_en the logic raises gear and
+drives the trim output to 15 (full pump current), and gear closes an analog switch across half of R1.
+Exactly 150 cycles later gear falls and the trim output returns to CPTRIM, which keeps the calibrated
+value and reads it back throughout. The gear speeds up the relock after a long standby or a
+temperature change, when vctrl has far to slew. It ends early if the pump stops first (standby, enable
+low, or a lost lock in automatic mode). Gear stays low at every other start: the calibration's own loop
+closing, the integer channels' restart and a manual start. On the logic bench's nominal plant, with
+its R1 halved while gear is high, the temperature cases relock 142 cycles (cold to hot) and 194 cycles
+(hot to cold) after the wake, against 213 and 203 cycles without the gear (the same cases at 9dc64c9).
 
 Manual mode
 -----------
@@ -252,8 +281,10 @@ Verification
 ------------
 
 ``make logic`` (or ``python3 -m cadfrac.logic_bench``) runs the cocotb cases in Icarus in two
-processes (about 32 s of CPU in all), closing the loops around the reference-cycle plant of ``cadfrac/model/plant.py`` with the
-nominal parameters of ``cadfrac/model/params.py`` and 0.5 ps rms of seeded jitter a division. Every
+processes and the reset test in a third (about 40 s of CPU in all), closing the loops around the
+reference-cycle plant of ``cadfrac/model/plant.py`` with the nominal parameters of
+``cadfrac/model/params.py`` and 0.5 ps rms of seeded jitter a division. While gear is high the
+testbench halves the plant's R1, as the switch will. Every
 count window has its product length. Each case replays what the sequencer counted and decided
 through ``cadfrac/model/calibration.py`` and requires the same band, tap, trim, span steps and scaled
 G, and checks the result against the plant itself: the kept tap within 0.75 of a tap step of the lock
@@ -278,14 +309,27 @@ voltage, the loop gain after the trim within 20 % of nominal, and G against Tvco
    * - manual_mode, frac_refused_at_16
      - preset held while the codes are written; ring and divider start together and pump and detector
        two cycles later as the preset falls; lock within 300 cycles; G and the codes unchanged over
-       1000 cycles; NINT 11, 17, 16 with a fraction, and a fraction at NINT 16, set cfg_error and leave
-       the channel and the lock alone
+       1000 cycles; gear never set; NINT 11, 17, 16 with a fraction, and a fraction at NINT 16, set
+       cfg_error and leave the channel and the lock alone
+   * - lock_counts
+     - inwin forced in a manual loop: 63 hits and a miss give no lock; 64 hits raise locked one edge
+       after the 64th is sampled; three misses and a hit (and shorter runs of misses) keep lock; the
+       fourth miss in a row drops locked on its own edge and sets lost; 64 hits lock again
    * - stopped_divider
      - locked and out_en fall within 5 cycles of the first missing fb edge, lost is set and the band
        search restarts; once fb runs again the loop relocks with the same band and a tap within one
    * - stale_inwin_wake
      - with fb stopped across a wake, and inwin held at 1 through standby, lock is never declared in
        400 cycles; a normal wake declares lock no sooner than 64 cycles after pfd_en
+   * - wake_gear
+     - at 16.0, gear stays low through calibration (with its integer-channel restart) and 300 locked
+       cycles; on a wake, gear is high for exactly 150 cycles from the edge that raises cp_en, trim is
+       15 on exactly those cycles and the calibrated trim on every other; relock within 400 cycles and
+       no loss as the gear ends; 30 ps p-p afterwards
+   * - wake_timeout
+     - at 14.5 with inwin forced low from the wake on: pfd_en stays high for exactly 4096 cycles, then
+       lost is set and the band search starts; after two recalibrations, each with a 4096-cycle
+       acquisition, the third time-out stops with cal_fail, done clear and every enable and gear low
    * - cal_fail_band, cal_fail_trim, cal_fail_span
      - a ring 40 % slow at 16.0, a Kvco/f of -0.9 /V, and a DTC LSB twice nominal stop in the tap
        search, the trim and the span steps: cal_fail set, done clear, every enable low; calibration.py
@@ -293,21 +337,31 @@ voltage, the loop gain after the trim within 20 % of nominal, and G against Tvco
    * - temperature_cold_to_hot, temperature_hot_to_cold
      - calibrated at one end, the die is swept to the other over 20,000 cycles: lock never drops and
        the phase error stays inside the window; standby and a wake at the far end relock within 400
-       cycles without a band search, with unchanged codes
+       cycles without a band search, and keep lock as the gear ends, with unchanged codes
    * - standby_100
      - 100 standby and wake rounds at 15.75: gate-first order, nothing driven in standby, the wake
        preset held at least 25 cycles before the ring starts, G unchanged from standby entry until the
-       loop closes, out_en only with lock, relock within 400 cycles, codes and registers as kept
+       loop closes, out_en only with lock, relock within 400 cycles, gear and full trim for exactly 150
+       cycles from the pump start, codes and registers as kept
 
 The reset test asserts rst_n with no clock and the detector flags unknown, releases it, runs a
 calibration on random flags, stops the reference in the middle of it, resets again with no clock, and
 finally stops the reference in a running manual loop. It counts every output port that holds an X or Z
-bit at each check. The bench prints ``failures`` (failed checks over all cases, a crashed case
-counting one) and ``reset_unknowns``.
+bit at each check. It also requires rst_sync_n to stay low while rst_n is released with no clock, to
+rise on the second rising edge once the clock runs, and to fall at once when rst_n falls with the
+reference absent. ``tests/test_rtl.py`` reads the RTL with Yosys (read_slang) and requires every flop
+to have a constant asynchronous reset value, taken from rst_sync_n for all but the two synchroniser
+flops.
+
+The bench prints ``failures`` and ``reset_unknowns``. ``failures`` counts the failed checks of every
+case and of the reset test, and a case that crashed counts at least one. A reset test that raised or
+did not reach its end counts as a failure and prints no ``reset_unknowns``, so the logic_reset row
+cannot pass on a partial count. ``tests/test_logic_bench.py`` feeds this reading a reset test that
+crashed after its third check.
 
 The planted fault ``tests/faults/lms_residue_early.patch`` takes the LMS residue from the first pipe
 stage. It fails all four offset fraction cases, with G driven 13 to 32 codes off or the calibration
-stopped at a rail.
+stopped at a rail, and 17 of the 27 cases in all.
 
 .. list-table::
    :header-rows: 1
@@ -320,8 +374,8 @@ stopped at a rail.
    * - ``signoff sim signoff/cadfrac.toml logic --corner tt``
      - 0
      - 0
-     - 16 to 28 s
-   * - the same, in a copy with the LMS fault patched in
-     - 20
+     - 25 to 29 s
+   * - ``python3 -m cadfrac.logic_bench`` in a copy with the LMS fault patched in
+     - 21
      - 0
-     - 18 s
+     - 21 s
