@@ -378,4 +378,4 @@ stopped at a rail, and 17 of the 27 cases in all.
    * - ``python3 -m cadfrac.logic_bench`` in a copy with the LMS fault patched in
      - 21
      - 0
-     - 21 s
+     - 21 to 30 s
