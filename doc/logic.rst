@@ -244,8 +244,7 @@ An acquisition (after a calibration or a wake) that has not locked after 4096 cy
 on times out and sets lost. In automatic mode it then starts the band search again, and we allow two
 such recalibrations. When the third acquisition in a row times out, the sequencer stops with cal_fail
 instead of searching for ever on a loop whose inwin never rises. Lock, or a new enable from off,
-clears the count.
-In manual mode a time-out only sets lost and the detector keeps waiting.
+clears the count. In manual mode a time-out only sets lost and the detector keeps waiting.
 
 Standby and wake
 ----------------
