@@ -50,7 +50,7 @@ xmmd mmd_clk p0 p1 p2 p3 ext div_en fb div_toggle vdd vss mmd_behavioural
 
 xlogic clk_logic early inwin div_toggle p0 p1 p2 p3 ext code0 code1 code2 code3 code4 code5 code6 code7
 + span0 span1 span2 span3 band0 band1 band2 trim0 trim1 trim2 trim3 cp_en preset ladder_en
-+ vtap0 vtap1 vtap2 vtap3 vtap4 vco_en div_en pfd_en out_en locked vdd vss logic
++ vtap0 vtap1 vtap2 vtap3 vtap4 vco_en div_en pfd_en out_en locked gear vdd vss logic
 
 * tap 19 of the preset ladder; 32 ps steps are 50 a VCO cycle
 .ic v(vctrl)=0.9116 v(vc1)=0.9116
