@@ -23,15 +23,18 @@ test: $(VENV)/ready
 
 # Every configuration whole and side by side, each with its log, wall time and CPU time; the verdict is
 # signoff's last line. signoff starts SIGNOFF_JOBS bench runs at once, in the order of the locked rows, so
-# the loop's three runs, CI's longest, start first.
-SIGNOFF_JOBS ?= 8
+# the loop's three runs, CI's longest, start first. The planted faults run after the rows, each on an
+# equal share of the jobs, so 9 jobs let the filter fault run the model bench at its three corners at once.
+# The drawn DTC's configuration runs beside it on a few jobs of its own, since its runs are short.
+SIGNOFF_JOBS ?= 9
+DTC_JOBS ?= 2
 
 signoff: $(VENV)/ready build/gds/dtc.gds
 	@mkdir -p build/logs; rm -f build/logs/*.status build/logs/*.time; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
+	  name=$$(basename $$config .toml); jobs=$(SIGNOFF_JOBS); [ $$name != cadfrac_dtc ] || jobs=$(DTC_JOBS); \
 	  ( /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" -o build/logs/$$name.time \
-	      signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	      signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -631,3 +631,55 @@ and stands in ``signoff/pending`` with W-4.
      - low
      - Keep the trim code with the other kept codes, with a register and a manual mode.
      - Logic bench standby and temperature wake cases. Not built.
+
+Review of the loop bench's windows and the logic bench
+------------------------------------------------------
+
+A reading of the CI run of a51cbfa, of its loop bench's waveforms and of the logic bench found the
+cases below. Each was shown by the run or by the planted change of the RTL or the bench that it
+names. W-4 changes the architecture, so its offset loop had a review of its own (above) before it
+is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 28 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - G-1
+     - A reset test that crashes part way still passed: the bench looked for the record "reset" while
+       cocotb names the test reset_and_absent_reference, and reset failures never reached
+       ``failures``. With a ``raise`` after the reset test's third check, the bench printed failures
+       0 and reset_unknowns 0 and exited 0.
+     - high
+     - The bench reads the test's own record and a ``finished`` flag that the test writes last. A
+       crashed or unfinished reset run counts as a failure and prints no reset_unknowns.
+     - ``tests/test_logic_bench.py`` reads a finished, a crashed and an unfinished reset result. The
+       same ``raise`` now gives failures 1 and no reset_unknowns.
+   * - G-2
+     - Lock after 64 cycles and loss after 4 were not pinned: the RTL with loss on the first miss, or
+       lock after 48 or 63 cycles, passed all 24 cases.
+     - medium
+     - Directed inwin patterns from the testbench.
+     - Logic bench case ``lock_counts`` (63 hits and a miss give no lock, 64 give lock one edge later,
+       three misses and a hit keep it, the fourth miss loses it). The three planted RTL changes fail
+       it.
+   * - G-3
+     - rst_n reached every flop's asynchronous reset with no synchroniser, so the release was not on
+       the clock as the logic's document said.
+     - medium
+     - A two-flop synchroniser: reset asserts at once and releases on the second rising edge of the
+       clock, and every other flop takes the synchronised reset.
+     - The reset test checks the release edge and the immediate assertion; ``tests/test_rtl.py``
+       checks through Yosys that every flop but the synchroniser's two resets from it.
+   * - G-4
+     - The wake's 4,096-cycle time-out was untested (65,535 passed every case), and automatic mode
+       searched again for ever when inwin never rose.
+     - medium
+     - The time-out compares at exactly 4,096 cycles, and after two recalibrations the third time-out
+       in a row ends in cal_fail with the loop stopped.
+     - Logic bench case ``wake_timeout``. A 65,535-cycle time-out and unbounded retries, planted in a
+       copy, fail it.
