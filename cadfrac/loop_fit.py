@@ -75,8 +75,9 @@ def _held(name, node, level):
 
 # band frequencies at the search tap
 
-def band_deck(setup, level):
-    """The ring at one control voltage through every band in turn, loaded as in the model's tuning decks."""
+def band_deck(setup, level, step=10e-12):
+    """The ring at one control voltage through every band in turn, loaded as in the model's tuning decks,
+    with time steps of at most step."""
     vdd = setup.vdd
     points = {bit: [(0.0, 0.0)] for bit in range(3)}
     for band in range(1, BANDS):
@@ -94,7 +95,7 @@ def band_deck(setup, level):
     lines += [_driven(f"band{bit}", f"band{bit}", points[bit]) for bit in range(3)]
     lines += [decks.ring(setup.text, "", "vctrl", band_nets, "vco_en"), decks.ring_loads(setup.text),
               ".control", "set wr_singlescale", "set wr_vecnames", "save div_clk",
-              f"tran 10p {stop:.4g} 0 10p", "wrdata band_scan.txt v(div_clk)", "quit", ".endc", ".end"]
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}", "wrdata band_scan.txt v(div_clk)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

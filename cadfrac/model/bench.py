@@ -83,7 +83,9 @@ def ring_params(corner, pool, channels):
     folder = corner.folder
     run(pool, ["taps.sp"])
     taps = fit.tap_voltages(folder / "taps.txt")
-    pool.submit({"band_scan.sp": loop_fit.band_deck(corner, taps[calibration.SEARCH_TAP])})
+    # the tuning decks' time step, which the band search's picks need and no more
+    step = decks.TUNING_STEP_PS * 1e-12
+    pool.submit({"band_scan.sp": loop_fit.band_deck(corner, taps[calibration.SEARCH_TAP], step)})
     run(pool, ["band_scan.sp"])
     scanned = loop_fit.band_frequencies(folder / "band_scan.txt", corner.vdd)
     volts = [[taps[0], taps[-1]] for _ in range(8)]

@@ -82,7 +82,10 @@ def ring(netlist_text, prefix, vctrl, band_nets, enable):
     return instance(f"x{p}vco", "vco", netlist_text, nets) + "\n"
 
 
-def vco_tuning(header, netlist, netlist_text, vdd, bands, temp=None, step_ps=20):
+TUNING_STEP_PS = 20
+
+
+def vco_tuning(header, netlist, netlist_text, vdd, bands, temp=None, step_ps=TUNING_STEP_PS):
     """Tuning curve of each band in bands: the ring starts from its header at 0.2 VDD and steps up the window."""
     points = [(0.0, WINDOW[0])]
     for index, level in enumerate(levels()[1:]):
