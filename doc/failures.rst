@@ -875,6 +875,43 @@ The deck cache ran the loop's logic without its program
    taken back, because it lengthens a time-out; in that run the loop bench at ff took 55.2 minutes,
    within the 60 of patience 2, and that margin stays open with the CPU time.
 
+The deck cache and the run slots taken out
+   Benches share no results and keep no cache, and the project runs no scheduler of its own, so the
+   deck cache and the run slots were taken out with their tests, and ``make check`` now runs
+   ``signoff run`` on each configuration under ``/usr/bin/time``, which prints its wall time and
+   core-minutes. Without the cache the run of a51cbfa would have needed about 403 core-minutes on
+   8 cores (loop 118, model 84, the C1 fault 52, mmd 29, spur 22, dtc_codes 17, pfd 16, vco 15, cp 13,
+   power 13, dtc 8, the rest 15), against a budget of 300. Each bench now measures less instead, as
+   the entries below say. signoff starts runs in the order of the locked rows, which now put the
+   loop's first, and ``make check`` gives the main configuration 9 jobs, so the three loop runs start
+   at once and each planted fault gets three, which lets the C1 fault run the model bench at its three
+   corners side by side. The command benches other than the loop's and the power bench's run under
+   ``nice`` so that those two chains keep their cores.
+
+The model tuned every band
+   The model bench took a tuning curve in all eight bands, where its channels use three at each corner.
+   It now scans every band at the search tap in one short deck, which is all that the band search
+   reads, and takes a tuning curve only in the bands that calibration picks at the model's channels,
+   again until no new band is picked (bands 2, 3 and 4 at tt). The scan uses the tuning decks' 20 ps
+   step: at 10 ps its frequencies were 106 to 774 ppm higher (tt, under signoff's ``.spiceinit``).
+   Every figure of the model bench at tt, with its three mismatch samples, came out as before to its
+   last digit except the jitter (below).
+
+The ring's sensitivity run at 25 kicks and 200 steps a cycle
+   The ISF deck was the model bench's longest, 241 s of 923 s of deck time at tt. On the tt lock point,
+   run outside signoff, 25 kicks at 200 steps a cycle, 25 at 100, 13 at 200, 13 at 100 and 9 at 100
+   gave 2.025, 1.999, 2.010, 1.999 and 2.132 ps of jitter (those runs lacked signoff's ``.spiceinit``,
+   so only their differences count). The bench now runs 13 kicks at 100 steps, about a quarter of the
+   deck's time, and its jitter at tt moved from 1.985 to 1.979 ps. An earlier try at 100 steps was
+   dropped because the per-phase sensitivity moved 31 % rms; what the figure needs is the jitter, which
+   moves by less than 0.1 ps.
+
+The dtc bench ran the whole span scan
+   The dtc_range row reads the span at trim 0 alone, but the dtc bench ran the model's scan of all 16
+   trims on two copies of the DTC. It now runs codes 255, 0 and 255 at trim 0 on one copy: 2.1074 ns at
+   tt against 2.107 before, in 21 s of CPU for the whole bench at tt, where the scan deck alone had
+   taken 102 s of wall time. The bit-7 fault reruns this short deck at three corners.
+
 Power
 -----
 
