@@ -74,7 +74,7 @@ rhold hold vctrl {10 + (1 - held) * 1e12}
 rhold1 hold1 vc1 {10 + (1 - held) * 1e12}
 
 xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en preset vpre vctrl vc1 nbias vdd_cp 0 cp
-xfilter vctrl vc1 0 loop_filter
+xfilter vctrl vc1 0 vdig 0 loop_filter
 xbias ladder_en tap03 tap03 tap03 tap03 tap4 vpre nbias vdd_bias 0 bias
 
 .control

@@ -21,7 +21,7 @@ vctrl_src ctrl_src 0 pwl(0 {vdd*first} 19n {vdd*first}
 + 96.1n {vdd*(first+7*step)} 107n {vdd*(first+7*step)} 107.1n {vdd*(first+8*step)} 118n {vdd*(first+8*step)}
 + 118.1n {vdd*(first+9*step)} 129n {vdd*(first+9*step)} 129.1n {vdd*(first+10*step)})
 rctrl ctrl_src vctrl 50
-xfilter vctrl vc1 0 loop_filter
+xfilter vctrl vc1 0 vdd_vco 0 loop_filter
 
 * digital inputs through kit buffers; the header turns off at 140 ns and the ring restarts at 150 ns
 ven_src en_src 0 pwl(0 0 2n 0 2.1n {vdd} 140n {vdd} 140.1n 0 150n 0 150.1n {vdd})

@@ -237,7 +237,8 @@ def start_deck(setup, band, vctrl, ratio, max_step, frequency, output="start.txt
     word = lambda level: [(0.0, 0.0), (START_WORD_S, 0.0), (START_WORD_S + 100e-12, level)]
     lines += [_driven(f"p{bit}", f"p{bit}", word(vdd * ((p >> bit) & 1))) for bit in range(4)]
     lines += [_driven("ext", "ext", word(vdd * ext)), "",
-              spice.instance("xfilter", "loop_filter", text, {"vctrl": "vctrl", "vc1": "vc1", "vss": "0"}),
+              spice.instance("xfilter", "loop_filter", text, {"vctrl": "vctrl", "vc1": "vc1", "gear": "0", "vdd": "vdd",
+                                                              "vss": "0"}),
               decks.ring(text, "", "vctrl", band_nets, "vco_en"),
               spice.instance("xdivbuf", "divbuf", text, {"in": "ph0", "inb": "ph0b", "en": "div_en",
                                                         "out": "mmd_clk", "vdd": "vdd", "vss": "0"}),

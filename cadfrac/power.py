@@ -14,7 +14,7 @@ from cadfrac.model import calibration
 from cadfrac.model import loop as model_loop
 
 CHANNEL = (16, 0)
-BLOCKS = ("vco", "divbuf", "outbuf", "mmd", "pfd", "cp", "dtc", "refbuf", "bias")
+BLOCKS = ("vco", "divbuf", "outbuf", "mmd", "pfd", "cp", "filter", "dtc", "refbuf", "bias")
 SHARES = BLOCKS + ("buffers",)
 KIT_CELL = "sky130_fd_sc_"
 CORE_NAME = "cadfrac_core_metered"

@@ -321,7 +321,8 @@ def detector_deck(setup, title, words, fb_starts, pfd_on, trim, load, vstart, ou
     if pump:
         lines += ["", "* pump and filter; the detector's up (reference leads) drives the pump's sink",
                   instance("xcp", "cp", text, pump_nets),
-                  instance("xfilter", "loop_filter", text, {"vctrl": "vctrl", "vc1": "vc1", "vss": "0"}),
+                  instance("xfilter", "loop_filter", text, {"vctrl": "vctrl", "vc1": "vc1", "gear": "0", "vdd": "vdd",
+                                                          "vss": "0"}),
                   "* The running ring's control input, as its measured mean capacitance. The ring itself would",
                   "* hold the whole run to its own time step.",
                   f"cring vctrl 0 {load:.6e}",

@@ -124,18 +124,23 @@ def test_nominal_wake_relocks_and_a_dead_pump_does_not():
     assert math.isinf(stalled.time)
 
 
+def flat_gear(trim, share, cycles):
+    return relock.Gear(levels=[0.0, 1.8], r1_share=[share, share], on=[[0.0, 0.0]] * 2, off=[[0.0, 0.0]] * 2,
+                       trim=trim, cycles=cycles)
+
+
 def test_wake_gear_acts_only_while_it_is_held():
     params = LoopParams.nominal()
     plain = relock.wake(params, 12, "high", -40.0, 125.0, 1)
-    geared = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=relock.Gear(15, 0.5, 60))
+    geared = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=flat_gear(15, 0.5, 60))
     assert plain is not None and math.isfinite(plain.time) and math.isfinite(geared.time)
     assert geared.time != plain.time
     assert params.r1 == LoopParams.nominal().r1
     # a gear that ends before the pump starts changes nothing
-    idle = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=relock.Gear(15, 0.5, 0))
+    idle = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=flat_gear(15, 0.5, 0))
     assert idle.time == plain.time and idle.errors == plain.errors
     # the gear's trim reaches the pump: trim 0 lets the error grow further than the calibrated trim
-    weak = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=relock.Gear(0, 1.0, 60))
+    weak = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=flat_gear(0, 1.0, 60))
     assert max(abs(error) for _, error in weak.errors[:60]) > 1.5 * max(abs(error) for _, error in plain.errors[:60])
 
 

@@ -18,8 +18,8 @@ xcap mid vss load
 """
 
 # mA of each share in the synthetic run; buffers split between the core and the logic
-CURRENTS_MA = {"vco": 4.0, "divbuf": 0.7, "outbuf": 0.8, "mmd": 1.1, "pfd": 0.15, "cp": 0.2, "dtc": 0.3,
-               "refbuf": 0.16, "bias": 0.1}
+CURRENTS_MA = {"vco": 4.0, "divbuf": 0.7, "outbuf": 0.8, "mmd": 1.1, "pfd": 0.15, "cp": 0.2, "filter": 0.001,
+               "dtc": 0.3, "refbuf": 0.16, "bias": 0.1}
 BUFFERS_MA = (0.05, 0.2)
 
 

@@ -6,6 +6,7 @@ skip the noise, drift and preset runs and print only the spur and the calibratio
 
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -107,6 +108,8 @@ def first_stage(corner, pool):
         bands = relock_bands(params)
         for temperature in relock.EXTREMES:
             late[decks.tuning_deck(temperature)] = corner.deck(decks.vco_tuning, bands, temp=temperature)
+        points = [(band, vctrl, params.frequency(vctrl, band)) for band, vctrl in kick_points(bands, corner.vdd)]
+        late["kick.sp"] = corner.deck(decks.ring_kick, points)
     blocks = {"dtc_scan.sp": scan_deck,
               "pump_trims.sp": corner.deck(decks.pump_trims, DETECTOR_LEVEL),
               "filter.sp": corner.deck(decks.loop_filter)}
@@ -262,9 +265,55 @@ def third_stage(corner, params, isf_times, jitter_codes, pool):
     return params
 
 
+# wake gear and ring kick
+
+def kick_points(bands, vdd):
+    return [(band, share * vdd) for band in bands for share in decks.KICK_LEVELS]
+
+
+def analysis_seconds(log):
+    """Sum of ngspice's 'Total analysis time' lines in a log, which count CPU seconds and restart at each reset."""
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", Path(log).read_text(errors="replace"))
+    if not found:
+        raise BenchError(f"{log}: no analysis time")
+    return sum(map(float, found))
+
+
+def relock_inputs(corner, params, bands, pool):
+    """The gear as the filter deck measured it, and the ring's kick (C) for each relock band by start voltage."""
+    folder = corner.folder
+    gear = relock.Gear.measured(fit.gear_values(folder / "filter.txt", corner.vdd), params.r1)
+    shares = ", ".join(f"{share:.3f} at {level:.2f} V" for level, share in zip(gear.levels, gear.r1_share))
+    print(f"  gear: R1 closed is {shares} of the whole", file=sys.stderr)
+    for edge in ("on", "off"):
+        charges = ", ".join(f"{onto_vctrl * 1e15:+.1f}/{onto_vc1 * 1e15:+.1f}"
+                            for onto_vctrl, onto_vc1 in (gear.on if edge == "on" else gear.off))
+        print(f"  gear switch turning {edge}: {charges} fC onto vctrl/vc1", file=sys.stderr)
+
+    run(pool, ["kick.sp"])
+    kicks = {}
+    for index, (band, vctrl) in enumerate(kick_points(bands, corner.vdd)):
+        charge, tau = fit.kick_charge(folder / f"kick_{index}.txt", vctrl, params.c1, params.c2)
+        kicks.setdefault(band, []).append((vctrl, charge))
+        # phase that the kick takes from the ring, as the loop bench's lock-point deck gives it
+        phase = -params.slope(vctrl, band) / params.frequency(vctrl, band) * charge * params.r1 \
+            * (params.c1 / (params.c1 + params.c2)) ** 2
+        print(f"  ring kick, band {band} from {vctrl:.3f} V: {charge * 1e15:.1f} fC, {phase * 1e12:.0f} ps, "
+              f"tau {tau * 1e9:.1f} ns", file=sys.stderr)
+    print(f"  kick deck: {analysis_seconds(folder / 'kick.log'):.1f} CPU s", file=sys.stderr)
+
+    def kick(band, vctrl):
+        if band not in kicks:
+            raise BenchError(f"the kick deck did not run band {band}")
+        levels, charges = zip(*kicks[band])
+        return float(np.interp(vctrl, levels, charges))
+
+    return gear, kick
+
+
 # figures
 
-def report(params, sample, failures):
+def report(params, sample, failures, gear=None, kick=None):
     """Figures over the channels that calibrate; the others are counted in calibration_failures."""
     for (nint, frac), reason in sorted(failures.items()):
         held = " (held at the rail from here on)" if reason in loops.HELD else ""
@@ -297,7 +346,10 @@ def report(params, sample, failures):
     for source in evaluate.SOURCES:
         figures.append((f"jitter_{source}_ps", budget.rms[source] * 1e12))
 
-    worst_wake, cases = relock.worst(params, [nint for nint in relock.CHANNELS if (nint, 0) not in lost])
+    relock_channels = [nint for nint in relock.CHANNELS if (nint, 0) not in lost]
+    if gear is None or kick is None:
+        raise BenchError("the relock needs the measured gear and ring kick")
+    worst_wake, cases = relock.worst(params, relock_channels, gear=gear, kick=kick)
     for case in cases:
         if not math.isfinite(case.lock_v):
             shown = "no relock, the lock point leaves the window or the ring's range"
@@ -314,11 +366,8 @@ def report(params, sample, failures):
     figures.append(("relock_us", min(worst_wake.time, relock.RUN_CYCLES * relock.TREF) * 1e6))
     figures.append(("relock_channel", float(worst_wake.nint)))
 
-    # The wake gear is not built; its figure is printed for the design and judged nowhere.
-    gear = relock.Gear()
-    geared, _ = relock.worst(params, [nint for nint in relock.CHANNELS if (nint, 0) not in lost], gear=gear)
-    print(f"  with a wake gear (pump trim {gear.trim}, R1 x {gear.r1_share:g} for {gear.cycles} cycles after the "
-          f"pump starts, not built): worst wake {geared.time * 1e6:.2f} us at {geared.nint}.0, {geared.edge} edge",
+    ungeared, _ = relock.worst(params, relock_channels, kick=kick)
+    print(f"  without the wake gear: worst wake {ungeared.time * 1e6:.2f} us at {ungeared.nint}.0, {ungeared.edge} edge",
           file=sys.stderr)
     return figures
 
@@ -344,10 +393,12 @@ def main():
         with spice.Pool(corner.folder, workers) as pool:
             params, isf_times, bands = first_stage(corner, pool)
             params, jitter_codes, failures = second_stage(corner, params, bands, pool)
+            gear = kick = None
             if not corner.sample:
                 params = third_stage(corner, params, isf_times, jitter_codes, pool)
+                gear, kick = relock_inputs(corner, params, bands, pool)
         (corner.folder / "model_params.json").write_text(params.to_json())
-        figures = block_figures(params, corner.sample) + report(params, corner.sample, failures)
+        figures = block_figures(params, corner.sample) + report(params, corner.sample, failures, gear, kick)
     except (BenchError, spice.SimulationError, fit.FitError, noise.NoiseError, loops.LoopError,
             relock.RelockError, evaluate.spurs.SpurError, calibration.CalibrationError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

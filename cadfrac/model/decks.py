@@ -517,7 +517,7 @@ xbfb fb_in 0 0 vdig vdig fb sky130_fd_sc_hd__buf_2
 xbearly early 0 0 vdig vdig early_logic sky130_fd_sc_hd__buf_2
 xbinwin inwin 0 0 vdig vdig inwin_logic sky130_fd_sc_hd__buf_2
 {instance("xcp", "cp", netlist_text, dict(up="dn", upb="dnb", dn="up", dnb="upb", trim0="trim0", trim1="trim1", trim2="trim2", trim3="trim3", cp_en="cpen", preset="quiet", vpre="vpre", vctrl="vctrl", vc1="vc1", nbias="nbias", vdd="vdd", vss="0"))}
-{instance("xfilter", "loop_filter", netlist_text, dict(vctrl="vctrl", vc1="vc1", vss="0"))}
+{instance("xfilter", "loop_filter", netlist_text, dict(vctrl="vctrl", vc1="vc1", gear="0", vdd="vdd", vss="0"))}
 {instance("xbias", "bias", netlist_text, dict(bits("vtap", 5, 0), ladder_en="0", vpre="vpre", nbias="nbias", vdd="vdd", vss="0"))}
 
 * The pump's charge is resolved only with steps of a few ps through each pulse, which a tight
@@ -539,31 +539,115 @@ quit
 # loop filter
 
 FILTER_HZ = 1e6
+GEAR_LEVELS = (0.2, 0.45, 0.7)
+GEAR_ON_NS = 5.0
+GEAR_OFF_NS = 105.0
+GEAR_STOP_NS = 250.0
 
 
 def loop_filter(header, netlist, netlist_text, vdd):
-    """Two copies of the filter at 1 MHz: one driven at vctrl with vc1 held, one driven at vc1 with vctrl held.
+    """Copies of the filter at 1 MHz, and the gear switch's charge as it closes and opens.
 
-    The first copy's admittance is 1/R1 + j w C2, the second's 1/R1 + j w C1. Writes filter.txt.
+    With the gear open, copy a is driven at vctrl with vc1 held (1/R1 + j w C2) and copy b at vc1 with
+    vctrl held (1/R1 + j w C1). Copies g0 to g2 are driven at vctrl with the gear closed, one at each
+    of GEAR_LEVELS. Copies q0 to q2 hold both nodes at those levels while the gear closes and opens
+    through a kit buffer, and the charge into each holding source is the switch's. Writes filter.txt.
     """
     middle = 0.45 * vdd
-    deck = _head("cadfrac model bench: loop filter admittances", header, netlist)
+
+    def copy(name, drive, hold, level, gear):
+        nets = {"vctrl": f"vctrl_{name}", "vc1": f"vc1_{name}", "gear": gear, "vdd": "vdd", "vss": "0"}
+        ac = " ac 1" if drive else ""
+        lines = [f"vdrive_{name} {nets[drive]} 0 dc {level:.4f}{ac}" if drive else "",
+                 f"vhold_{name} {nets[hold[0]]} 0 dc {level:.4f}",
+                 f"vhold1_{name} {nets[hold[1]]} 0 dc {level:.4f}" if len(hold) > 1 else "",
+                 instance(f"xfilter_{name}", "loop_filter", netlist_text, nets)]
+        return "\n".join(line for line in lines if line) + "\n"
+
+    deck = _head("cadfrac model bench: loop filter admittances and gear switch", header, netlist)
     deck += f"""
-vdrive_a vctrl_a 0 dc {middle:.4f} ac 1
-vhold_a vc1_a 0 dc {middle:.4f}
-{instance("xfilter_a", "loop_filter", netlist_text, dict(vctrl="vctrl_a", vc1="vc1_a", vss="0"))}
-vdrive_b vc1_b 0 dc {middle:.4f} ac 1
-vhold_b vctrl_b 0 dc {middle:.4f}
-{instance("xfilter_b", "loop_filter", netlist_text, dict(vctrl="vctrl_b", vc1="vc1_b", vss="0"))}
+vsupply vdd 0 {vdd}
+vgear_high gear_high 0 {vdd}
+vgear gear_src 0 pwl(0 0 {GEAR_ON_NS}n 0 {GEAR_ON_NS + 0.1}n {vdd} {GEAR_OFF_NS}n {vdd} {GEAR_OFF_NS + 0.1}n 0)
+rgear gear_src gear_in 50
+xgear gear_in 0 0 vdd vdd gear sky130_fd_sc_hd__buf_2
+
+* gear open
+{copy("a", "vctrl", ["vc1"], middle, "0")}{copy("b", "vc1", ["vctrl"], middle, "0")}
+* gear closed
+"""
+    for index, share in enumerate(GEAR_LEVELS):
+        deck += copy(f"g{index}", "vctrl", ["vc1"], share * vdd, "gear_high")
+    deck += "\n* gear switched\n"
+    for index, share in enumerate(GEAR_LEVELS):
+        deck += copy(f"q{index}", None, ["vctrl", "vc1"], share * vdd, "gear")
+    admittances = " ".join(f"real(y{name}) imag(y{name})" for name in ("a", "b", "g0", "g1", "g2"))
+    deck += f"""
 .control
 ac lin 1 {FILTER_HZ:g} {FILTER_HZ:g}
-let ya = -i(vdrive_a)
-let yb = -i(vdrive_b)
-print real(ya) imag(ya) real(yb) imag(yb) > filter.txt
-quit
-.endc
-.end
 """
+    for name in ("a", "b", "g0", "g1", "g2"):
+        deck += f"let y{name} = -i(vdrive_{name})\n"
+    deck += f"print {admittances} > filter.txt\n"
+    deck += f"tran 20p {GEAR_STOP_NS:g}n 0 1n\n"
+    charges = []
+    for index in range(len(GEAR_LEVELS)):
+        for node, source in (("vctrl", f"vhold_q{index}"), ("vc1", f"vhold1_q{index}")):
+            for edge, start, stop in (("on", 0.0, GEAR_OFF_NS - 5), ("off", GEAR_OFF_NS - 5, GEAR_STOP_NS)):
+                name = f"q{edge}_{node}{index}"
+                deck += f"meas tran {name} integ i({source}) from={start:g}n to={stop:g}n\n"
+                charges.append(name)
+    deck += f"print {' '.join(charges)} >> filter.txt\nquit\n.endc\n.end\n"
+    return deck
+
+
+# ring start-up kick
+
+KICK_START_NS = 2.0
+KICK_RUN_NS = 80.0
+KICK_LEVELS = (0.2, 0.7)
+
+
+def ring_kick(header, netlist, netlist_text, vdd, points):
+    """The ring started from its header on the loop filter, both filter nodes at a start voltage.
+
+    points is a list of (band, vctrl, frequency), run one after another. The pump is off in the first
+    cycles of a wake, so it is left out. Writes kick_N.txt with vctrl and vc1 for point N.
+    """
+    band_nets = {f"band{bit}": f"band{bit}" for bit in range(3)}
+    deck = _head("cadfrac model bench: ring start-up kick", header, netlist)
+    deck += f"""
+.param bit0=0 bit1=0 bit2=0 start=0
+vsupply vdd 0 {vdd}
+vb0 band0 0 {{bit0*vdd}}
+vb1 band1 0 {{bit1*vdd}}
+vb2 band2 0 {{bit2*vdd}}
+ven en_src 0 pwl(0 0 {KICK_START_NS}n 0 {KICK_START_NS + 0.1}n {vdd})
+ren en_src en_in 50
+xen en_in 0 0 vdd vdd vco_en sky130_fd_sc_hd__buf_2
+
+{instance("xfilter", "loop_filter", netlist_text, dict(vctrl="vctrl", vc1="vc1", gear="0", vdd="vdd", vss="0"))}
+{ring(netlist_text, "", "vctrl", band_nets, "vco_en")}{ring_loads(netlist_text)}
+.ic v(vctrl)={{start}} v(vc1)={{start}}
+.control
+set wr_singlescale
+set wr_vecnames
+save vctrl vc1
+"""
+    stop = KICK_START_NS + KICK_RUN_NS
+    for index, (band, vctrl, frequency) in enumerate(points):
+        step = 1 / (50 * frequency)
+        deck += f"""alterparam bit0={band & 1}
+alterparam bit1={band >> 1 & 1}
+alterparam bit2={band >> 2 & 1}
+alterparam start={vctrl:.6f}
+reset
+tran {step / 4:.4g} {stop:g}n 0 {step:.4g}
+wrdata kick_{index}.txt v(vctrl) v(vc1)
+rusage time
+destroy all
+"""
+    deck += "quit\n.endc\n.end\n"
     return deck
 
 
@@ -594,7 +678,7 @@ xquietb quiet 0 0 vdig vdig quietb sky130_fd_sc_hd__inv_1
 
 {instance("xbias", "bias", netlist_text, dict(tap_nets, ladder_en="ladder_en", vpre="vpre", nbias="nbias", vdd="vdd", vss="0"))}
 {instance("xcp", "cp", netlist_text, dict(up="quiet", upb="quietb", dn="quiet", dnb="quietb", trim0="quiet", trim1="quiet", trim2="quiet", trim3="vdig", cp_en="quiet", preset="preset", vpre="vpre", vctrl="vctrl", vc1="vc1", nbias="nbias", vdd="vdd", vss="0"))}
-{instance("xfilter", "loop_filter", netlist_text, dict(vctrl="vctrl", vc1="vc1", vss="0"))}
+{instance("xfilter", "loop_filter", netlist_text, dict(vctrl="vctrl", vc1="vc1", gear="0", vdd="vdd", vss="0"))}
 """
     return text
 

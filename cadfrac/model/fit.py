@@ -388,3 +388,49 @@ def refbuf_jitter(noise_path, trip_path, edges_path):
     if len(slopes) < 2 or not rms > 0:
         raise FitError(f"{edges_path}: the buffer's first stage does not switch")
     return rms / float(np.median(slopes))
+
+
+# wake gear and ring kick
+
+def gear_values(path, vdd):
+    """The gear switch at each of decks.GEAR_LEVELS: {"levels": V, "r1": R1 with the gear closed (ohm),
+    "on" and "off": charge (C) that closing and opening put onto (vctrl, vc1)}."""
+    count = len(decks.GEAR_LEVELS)
+    names = [f"real(yg{index})" for index in range(count)]
+    names += [f"q{edge}_{node}{index}" for index in range(count) for edge in ("on", "off") for node in ("vctrl", "vc1")]
+    values = _printed(path, names)
+    conductances = [values[f"real(yg{index})"] for index in range(count)]
+    if not min(conductances) > 0:
+        raise FitError(f"{path}: the filter with the gear closed has no positive conductance")
+    # i() of a holding source is the current the node pushes into it, so its integral is the charge the
+    # switch put onto that node
+    charges = {edge: [(values[f"q{edge}_vctrl{index}"], values[f"q{edge}_vc1{index}"]) for index in range(count)]
+               for edge in ("on", "off")}
+    return {"levels": [share * vdd for share in decks.GEAR_LEVELS], "r1": [1 / value for value in conductances],
+            **charges}
+
+
+KICK_SETTLED_NS = 50.0
+
+
+def kick_charge(path, start, c1, c2):
+    """(charge, time constant) of the ring's start-up kick on the filter from start volts.
+
+    The charge is what the filter holds above start once the kick has spread from C2 into C1, the
+    median of C2 (vctrl - start) + C1 (vc1 - start) after KICK_SETTLED_NS. The time constant is that
+    of vctrl - vc1 falling from 10 to 50 ns, given for comparison with the loop bench.
+    """
+    waves = _read(path)
+    time = waves["time"] - decks.KICK_START_NS * 1e-9
+    vctrl, vc1 = _column(waves, "vctrl", path), _column(waves, "vc1", path)
+    if time[-1] < decks.KICK_RUN_NS * 1e-9 * 0.99:
+        raise FitError(f"{path}: the run ends at {time[-1] * 1e9:.1f} ns after the start")
+    late = time >= KICK_SETTLED_NS * 1e-9
+    charge = float(np.median(c2 * (vctrl[late] - start) + c1 * (vc1[late] - start)))
+    middle = (time >= 10e-9) & (time <= KICK_SETTLED_NS * 1e-9)
+    difference = (vctrl - vc1)[middle]
+    tau = float("nan")
+    if np.all(difference * np.sign(charge) > 0):
+        slope = np.polyfit(time[middle], np.log(np.abs(difference)), 1)[0]
+        tau = float(-1 / slope) if slope < 0 else float("nan")
+    return charge, tau

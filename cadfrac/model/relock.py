@@ -34,26 +34,58 @@ class RelockError(ValueError):
 
 @dataclass
 class Gear:
-    """The wake gear: the pump at trim and R1 scaled by r1_share for the first cycles after the pump
-    starts, then the calibrated trim and the whole R1."""
+    """The wake gear: the pump at trim and half of R1 shorted for the first cycles after the pump
+    starts, then the calibrated trim and the whole R1.
 
+    levels (V, ascending) are where the filter deck measured the geared R1 as a share of the whole
+    (r1_share) and the charge that closing and opening the switch put onto (vctrl, vc1) (on, off).
+    Between levels the values are interpolated, and beyond them held.
+    """
+
+    levels: list
+    r1_share: list
+    on: list
+    off: list
     trim: int = 15
-    r1_share: float = 0.5
     cycles: int = 150
+
+    @classmethod
+    def measured(cls, values, r1, **options):
+        """The gear from fit.gear_values and the filter's whole R1."""
+        return cls(levels=list(values["levels"]), r1_share=[value / r1 for value in values["r1"]],
+                   on=[list(pair) for pair in values["on"]], off=[list(pair) for pair in values["off"]], **options)
+
+    def share(self, vctrl):
+        return float(np.interp(vctrl, self.levels, self.r1_share))
+
+    def charge(self, vctrl, edge):
+        pairs = np.asarray(self.on if edge == "on" else self.off, float)
+        return float(np.interp(vctrl, self.levels, pairs[:, 0])), float(np.interp(vctrl, self.levels, pairs[:, 1]))
 
 
 class WakingPlant(Plant):
-    """The plant with the first division after the restart made longer by initial_cycles of the ring."""
+    """The plant with the first division after the restart made longer by initial_cycles of the ring,
+    and the ring's start-up kick (C) put onto C2 as the preset lets go.
 
-    def __init__(self, params, initial_cycles, **options):
+    The ring starts two cycles before the preset ends, and the ladder takes up part of the kick in that
+    time. We put the whole kick on at the release, which is the worse case.
+    """
+
+    def __init__(self, params, initial_cycles, kick=0.0, **options):
         super().__init__(params, **options)
         self.initial_cycles = initial_cycles
+        self.kick = kick
 
     def _reference_edge(self):
         starting = self.armed and not self.running
         super()._reference_edge()
         if starting:
             self.to_go += self.initial_cycles
+
+    def step(self, drive):
+        if self._presetting() and not (drive.preset and drive.ladder_en):
+            self.vctrl += self.kick / self.params.c2
+        return super().step(drive)
 
 
 @dataclass
@@ -110,10 +142,10 @@ def _crossing(volts, hertz, target):
     return float(np.interp(target, hertz[::-1], volts[::-1]))
 
 
-def wake(params, nint, edge, calibrated_at, woken_at, sign, run_cycles=RUN_CYCLES, gear=None):
+def wake(params, nint, edge, calibrated_at, woken_at, sign, run_cycles=RUN_CYCLES, gear=None, kick=None):
     """One wake. None when the ring does not run at the edge at the calibration temperature, so no
     codes can have been kept there; a Wake with no lock voltage and no time when the woken lock point
-    leaves the window or the ring's running range."""
+    leaves the window or the ring's running range. kick(band, vctrl) gives the ring's start-up kick (C)."""
     found = loops.calibrate(params, nint, 0)
     if not loops.usable(found):
         raise RelockError(f"calibration fails at {nint}.0: {found.reason}")
@@ -158,7 +190,8 @@ def wake(params, nint, edge, calibrated_at, woken_at, sign, run_cycles=RUN_CYCLE
     # the preset leaves vctrl short of the tap, on the side away from the new lock point
     away = 1.0 if params.taps[tap] >= lock_at_wake else -1.0
     start = params.taps[tap] + away * getattr(params, "preset_error", 0.0)
-    plant = WakingPlant(woken_params, sign, vctrl=start)
+    charge = kick(band, start) if kick is not None else 0.0
+    plant = WakingPlant(woken_params, sign, charge, vctrl=start)
     p, ext = calibration.mmd_word(nint)
     code = calibration.dtc_code(gain, 0)
     common = dict(p=p, ext=ext, code=code, span=span, band=band, trim=trim, vtap=tap)
@@ -172,8 +205,14 @@ def wake(params, nint, edge, calibrated_at, woken_at, sign, run_cycles=RUN_CYCLE
         else:
             if cycle == closing:
                 plant.vctrl = plant.vc1 = start
+            if gear is not None and gear.cycles > 0:
+                for switched, at in (("on", closing), ("off", closing + gear.cycles)):
+                    if cycle == at:
+                        onto_vctrl, onto_vc1 = gear.charge(plant.vctrl, switched)
+                        plant.vctrl += onto_vctrl / woken_params.c2
+                        plant.vc1 += onto_vc1 / woken_params.c1
             geared = gear is not None and cycle < closing + gear.cycles
-            woken_params.r1 = r1 * gear.r1_share if geared else r1
+            woken_params.r1 = r1 * gear.share(plant.vctrl) if geared else r1
             settings = dict(common, trim=gear.trim) if geared else common
             drive = Drive(vco_en=1, div_en=1, cp_en=1, pfd_en=1, **settings)
         plant.step(drive)
@@ -182,7 +221,7 @@ def wake(params, nint, edge, calibrated_at, woken_at, sign, run_cycles=RUN_CYCLE
                 math.inf if time is None else time, plant.errors)
 
 
-def worst(params, channels=CHANNELS, run_cycles=RUN_CYCLES, gear=None):
+def worst(params, channels=CHANNELS, run_cycles=RUN_CYCLES, gear=None, kick=None):
     """Every wake case; returns (worst Wake, all Wakes).
 
     At each edge only the temperature order that moves the lock point inward is a relock; the other
@@ -195,7 +234,7 @@ def worst(params, channels=CHANNELS, run_cycles=RUN_CYCLES, gear=None):
             tried = []
             for calibrated_at, woken_at in (EXTREMES, EXTREMES[::-1]):
                 for sign in (1, -1):
-                    result = wake(params, nint, edge, calibrated_at, woken_at, sign, run_cycles, gear)
+                    result = wake(params, nint, edge, calibrated_at, woken_at, sign, run_cycles, gear, kick)
                     if result is not None:
                         tried.append(result)
             inward = [case for case in tried if math.isfinite(case.lock_v)]
