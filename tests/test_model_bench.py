@@ -2,9 +2,11 @@
 
 import math
 
+import numpy as np
+
 import pytest
 
-from cadfrac.model import decks, evaluate, relock, spice
+from cadfrac.model import decks, evaluate, fit, relock, spice
 from cadfrac.model.__main__ import main
 from cadfrac.model.fitted import FittedLoop, detector_offset_for, relative_offset
 from cadfrac.model.params import LoopParams
@@ -159,3 +161,100 @@ def test_command_line(capsys, tmp_path):
     assert main(["--n", "17"]) == 1
     (tmp_path / "bad.json").write_text("[]")
     assert main(["--n", "13.37", "--params", str(tmp_path / "bad.json")]) == 1
+
+
+def test_measured_gear_share_reaches_the_wake():
+    params = LoopParams.nominal()
+    plain = relock.wake(params, 12, "high", -40.0, 125.0, 1)
+    # the whole R1 at the calibrated trim is no gear at all
+    whole = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=flat_gear(plain.trim, 1.0, 60))
+    assert whole.errors == plain.errors
+    values = {"levels": [0.36, 0.81, 1.26], "r1": [5750.0, 5750.0, 5750.0], "on": [(0.0, 0.0)] * 3,
+              "off": [(0.0, 0.0)] * 3}
+    half = relock.Gear.measured(values, 11.5e3, trim=plain.trim, cycles=60)
+    assert half.share(0.5) == pytest.approx(0.5) and half.share(2.0) == pytest.approx(0.5)
+    halved = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=half)
+    assert halved.errors == relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=flat_gear(plain.trim, 0.5, 60)).errors
+    assert halved.errors != plain.errors
+    # shares that differ by level are read at vctrl
+    values["r1"] = [5750.0, 8625.0, 11.5e3]
+    sloped = relock.Gear.measured(values, 11.5e3)
+    assert sloped.share(0.585) == pytest.approx(0.625) and sloped.share(1.035) == pytest.approx(0.875)
+
+
+def test_gear_switch_charge_moves_the_wake_when_the_gear_opens():
+    params = LoopParams.nominal()
+    quiet = flat_gear(15, 0.5, 60)
+    noisy = relock.Gear(levels=quiet.levels, r1_share=quiet.r1_share, on=quiet.on, off=[[0.0, 2e-12]] * 2,
+                        cycles=60)
+    before = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=quiet)
+    after = relock.wake(params, 12, "high", -40.0, 125.0, 1, gear=noisy)
+    opening = relock.PRESET_CYCLES + relock.START_CYCLES + 60
+    assert [error for cycle, error in before.errors if cycle <= opening] == \
+        [error for cycle, error in after.errors if cycle <= opening]
+    assert before.errors != after.errors
+
+
+def test_ring_kick_in_the_waking_plant():
+    params = LoopParams.nominal()
+    plain = relock.wake(params, 12, "high", -40.0, 125.0, 1)
+    kicked = {charge: relock.wake(params, 12, "high", -40.0, 125.0, 1, kick=lambda band, vctrl, q=charge: q)
+              for charge in (0.0, 80e-15, -80e-15, 1e-12, -1e-12, 2e-12)}
+    assert kicked[0.0].errors == plain.errors
+    # A kick onto C2 raises vctrl and slows the ring, so fb comes later than without it.
+    assert kicked[80e-15].errors[1][1] > plain.errors[1][1] > kicked[-80e-15].errors[1][1]
+    # At the measured size it stays inside one reference cycle of the relock time, so the sign and size
+    # are checked on a larger kick.
+    assert kicked[1e-12].time != kicked[-1e-12].time
+    assert kicked[2e-12].time != kicked[1e-12].time
+
+
+def test_relock_inputs_read_the_filter_and_kick_decks(tmp_path, capsys):
+    from types import SimpleNamespace
+
+    from cadfrac.model import bench
+    params = LoopParams.nominal()
+    corner = SimpleNamespace(folder=tmp_path, vdd=1.8)
+    pool = SimpleNamespace(wait=lambda names: {name: 1.0 for name in names})
+    lines = [f"real(yg{index}) = {1 / value:.10e}\n" for index, value in enumerate((5800.0, 5900.0, 6000.0))]
+    lines += [f"q{edge}_{node}{index} = 1e-15\n" for index in range(3) for edge in ("on", "off") for node in ("vctrl", "vc1")]
+    (tmp_path / "filter.txt").write_text("".join(lines))
+    points = bench.kick_points([3], 1.8)
+    for index, (band, start) in enumerate(points):
+        time = np.linspace(0, (decks.KICK_START_NS + decks.KICK_RUN_NS) * 1e-9, 2001)
+        after = np.clip(time - decks.KICK_START_NS * 1e-9, 0, None)
+        charge = (index + 1) * 50e-15
+        spread = charge / (params.c1 + params.c2) * (time >= decks.KICK_START_NS * 1e-9)
+        decay = charge / params.c2 * np.exp(-after / 27e-9) * (time >= decks.KICK_START_NS * 1e-9)
+        vctrl = start + spread + decay * params.c1 / (params.c1 + params.c2)
+        vc1 = start + spread - decay * params.c2 / (params.c1 + params.c2)
+        text = "time v(vctrl) v(vc1)\n" + "\n".join(f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(time, vctrl, vc1))
+        (tmp_path / f"kick_{index}.txt").write_text(text + "\n")
+    (tmp_path / "kick.log").write_text("Total analysis time (seconds) = 4.5\nTotal analysis time (seconds) = 5.0\n")
+    gear, kick = bench.relock_inputs(corner, params, [3], pool)
+    assert gear.r1_share == pytest.approx([5800 / params.r1, 5900 / params.r1, 6000 / params.r1])
+    assert kick(3, 0.2 * 1.8) == pytest.approx(50e-15, rel=1e-3)
+    assert kick(3, 0.7 * 1.8) == pytest.approx(100e-15, rel=1e-3)
+    assert kick(3, 0.45 * 1.8) == pytest.approx(75e-15, rel=1e-3)
+    assert "kick deck: 9.5 CPU s" in capsys.readouterr().err
+    with pytest.raises(bench.BenchError):
+        kick(4, 0.9)
+    (tmp_path / "kick.log").write_text("ngspice-45 done\n")
+    with pytest.raises(bench.BenchError):
+        bench.relock_inputs(corner, params, [3], pool)
+    (tmp_path / "kick_1.txt").unlink()
+    with pytest.raises(fit.FitError):
+        bench.relock_inputs(corner, params, [3], pool)
+
+
+def test_filter_deck_wires_the_gear_and_measures_what_the_fit_reads():
+    from pathlib import Path
+    netlist = (Path(__file__).parents[1] / "spice" / "loop_filter.spice").read_text()
+    deck = decks.loop_filter("header.sp", "netlist.sp", netlist, 1.8)
+    lines = [line.split() for line in deck.splitlines() if line.startswith("xfilter_")]
+    gears = {words[0][len("xfilter_"):]: words[3] for words in lines}
+    assert gears == {"a": "0", "b": "0", "g0": "gear_high", "g1": "gear_high", "g2": "gear_high",
+                     "q0": "gear", "q1": "gear", "q2": "gear"}
+    for name in ("real(yg0)", "real(yg2)", "qon_vctrl0", "qoff_vc12"):
+        assert name in deck
+    assert "vdrive_g1 vctrl_g1 0 dc 0.8100 ac 1" in deck

@@ -234,3 +234,87 @@ def test_a_ring_running_over_part_of_the_window(tmp_path):
         fit.tuning_curve(path, VDD)
     dead = tuning_run(tmp_path, lambda v: 1.0 + 0 * v)
     assert fit.tuning_curve(dead, VDD, partial=True) == ([], [])
+
+
+def gear_file(path, conductances, on, off):
+    lines = [f"real(yg{index}) = {value:.10e}\n" for index, value in enumerate(conductances)]
+    for index in range(len(conductances)):
+        for edge, pairs in (("on", on), ("off", off)):
+            lines += [f"q{edge}_vctrl{index} = {pairs[index][0]:.6e}\n", f"q{edge}_vc1{index} = {pairs[index][1]:.6e}\n"]
+    path.write_text("".join(lines))
+    return path
+
+
+def test_gear_values(tmp_path):
+    on = [(-0.5e-15, 18e-15), (-1e-15, 4e-15), (-5e-15, -27e-15)]
+    off = [(-2.5e-15, -17e-15), (-3e-15, 0.0), (0.6e-15, 32e-15)]
+    path = gear_file(tmp_path / "filter.txt", [1 / 5800, 1 / 5900, 1 / 6100], on, off)
+    found = fit.gear_values(path, VDD)
+    assert found["levels"] == pytest.approx([0.2 * VDD, 0.45 * VDD, 0.7 * VDD])
+    assert found["r1"] == pytest.approx([5800, 5900, 6100])
+    assert found["on"] == [pytest.approx(pair) for pair in on]
+    assert found["off"] == [pytest.approx(pair) for pair in off]
+
+
+def test_gear_values_fail_on_missing_or_garbled_output(tmp_path):
+    path = gear_file(tmp_path / "filter.txt", [1 / 5800, 1 / 5900, 1 / 6100], [(0, 0)] * 3, [(0, 0)] * 3)
+    text = path.read_text()
+    path.write_text(text.replace("qoff_vc12", "qoff_vc1_2"))
+    with pytest.raises(FitError):
+        fit.gear_values(path, VDD)
+    path.write_text(text.replace("real(yg1) = ", "real(yg1) = failed "))
+    with pytest.raises(FitError):
+        fit.gear_values(path, VDD)
+    path.write_text(text.replace(f"real(yg2) = {1 / 6100:.10e}", "real(yg2) = -1e-4"))
+    with pytest.raises(FitError):
+        fit.gear_values(path, VDD)
+    with pytest.raises(FitError):
+        fit.gear_values(tmp_path / "none.txt", VDD)
+
+
+def test_switch_resistance_known_answer():
+    half = 5750.0
+    for switch in (50.0, 300.0, 2000.0):
+        geared = half + half * switch / (half + switch)
+        assert fit.switch_resistance(2 * half, geared) == pytest.approx(switch, rel=1e-9)
+    # an open switch or a short across the whole of R1 is no gear
+    for geared in (2 * half, half, 0.9 * half):
+        with pytest.raises(FitError):
+            fit.switch_resistance(2 * half, geared)
+
+
+def kick_file(path, charge, tau, start=0.9, c1=60e-12, c2=2.4e-12, stop_ns=None):
+    """vctrl and vc1 of a kick q put onto C2 at the ring's start, spreading into C1 with tau."""
+    stop_ns = decks.KICK_START_NS + decks.KICK_RUN_NS if stop_ns is None else stop_ns
+    time = np.linspace(0, stop_ns * 1e-9, 4001)
+    after = np.clip(time - decks.KICK_START_NS * 1e-9, 0, None)
+    on = time >= decks.KICK_START_NS * 1e-9
+    total = c1 + c2
+    spread = charge / total
+    difference = charge / c2 * np.exp(-after / tau)
+    vctrl = start + on * (spread + difference * c1 / total)
+    vc1 = start + on * (spread - difference * c2 / total)
+    return write_wrdata(path, {"time": time, "v(vctrl)": vctrl, "v(vc1)": vc1})
+
+
+def test_kick_charge_known_answer_both_signs(tmp_path):
+    for charge, tau in ((80e-15, 27e-9), (-150e-15, 20e-9)):
+        path = kick_file(tmp_path / "kick_0.txt", charge, tau)
+        found, fitted_tau = fit.kick_charge(path, 0.9, 60e-12, 2.4e-12)
+        assert found == pytest.approx(charge, rel=1e-3)
+        assert fitted_tau == pytest.approx(tau, rel=1e-3)
+
+
+def test_kick_charge_fails_on_a_short_or_broken_run(tmp_path):
+    path = kick_file(tmp_path / "kick_0.txt", 80e-15, 27e-9, stop_ns=40.0)
+    with pytest.raises(FitError):
+        fit.kick_charge(path, 0.9, 60e-12, 2.4e-12)
+    path = kick_file(tmp_path / "kick_0.txt", 80e-15, 27e-9)
+    path.write_text(path.read_text().replace("v(vc1)", "v(vcx)"))
+    with pytest.raises(FitError):
+        fit.kick_charge(path, 0.9, 60e-12, 2.4e-12)
+    path.write_text("time v(vctrl) v(vc1)\n0 0.9\n")
+    with pytest.raises(FitError):
+        fit.kick_charge(path, 0.9, 60e-12, 2.4e-12)
+    with pytest.raises(FitError):
+        fit.kick_charge(tmp_path / "none.txt", 0.9, 60e-12, 2.4e-12)

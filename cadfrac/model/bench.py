@@ -284,7 +284,8 @@ def relock_inputs(corner, params, bands, pool):
     folder = corner.folder
     gear = relock.Gear.measured(fit.gear_values(folder / "filter.txt", corner.vdd), params.r1)
     shares = ", ".join(f"{share:.3f} at {level:.2f} V" for level, share in zip(gear.levels, gear.r1_share))
-    print(f"  gear: R1 closed is {shares} of the whole", file=sys.stderr)
+    switch = ", ".join(f"{fit.switch_resistance(params.r1, share * params.r1):.0f}" for share in gear.r1_share)
+    print(f"  gear: R1 closed is {shares} of the whole, switch {switch} ohm", file=sys.stderr)
     for edge in ("on", "off"):
         charges = ", ".join(f"{onto_vctrl * 1e15:+.1f}/{onto_vc1 * 1e15:+.1f}"
                             for onto_vctrl, onto_vc1 in (gear.on if edge == "on" else gear.off))

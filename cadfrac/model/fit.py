@@ -410,6 +410,15 @@ def gear_values(path, vdd):
             **charges}
 
 
+def switch_resistance(r1, geared):
+    """On-resistance of the gear switch across one half of R1, from the whole and the geared R1."""
+    half = r1 / 2
+    parallel = geared - half
+    if not 0 < parallel < half:
+        raise FitError(f"a geared R1 of {geared:.1f} ohm is not that of a switch across half of {r1:.1f} ohm")
+    return half * parallel / (half - parallel)
+
+
 KICK_SETTLED_NS = 50.0
 
 
