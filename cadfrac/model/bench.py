@@ -297,7 +297,9 @@ def relock_inputs(corner, params, bands, pool):
         charge, tau = fit.kick_charge(folder / f"kick_{index}.txt", vctrl, params.c1, params.c2)
         kicks.setdefault(band, []).append((vctrl, charge))
         # phase that the kick takes from the ring, as the loop bench's lock-point deck gives it
-        phase = -params.slope(vctrl, band) / params.frequency(vctrl, band) * charge * params.r1 \
+        volts = params.tuning_vctrl[band]
+        inside = min(max(vctrl, volts[0]), volts[-1])
+        phase = -params.slope(inside, band) / params.frequency(inside, band) * charge * params.r1 \
             * (params.c1 / (params.c1 + params.c2)) ** 2
         print(f"  ring kick, band {band} from {vctrl:.3f} V: {charge * 1e15:.1f} fC, {phase * 1e12:.0f} ps, "
               f"tau {tau * 1e9:.1f} ns", file=sys.stderr)
