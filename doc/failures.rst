@@ -504,6 +504,14 @@ Slow preset at ss
    The preset took 0.55 us at ss. The ladder was cut from 3.6 to 3.0 kohm and the selector and preset
    switches widened.
 
+Loop filter
+-----------
+
+Gear switch too weak at mid-window
+   The first gear switch (w=4 and w=8 at l=0.15) gave 1.9 to 2.3 kohm near 0.5 VDD at tt and ss, a
+   third of the half of R1 that it shorts (a short deck of the switch alone, tt, ss and ff). Neither
+   device has much overdrive there. At w=20 and w=60 it gives at most 340 ohm in the same deck.
+
 Logic and the behavioural loop
 ------------------------------
 
@@ -746,9 +754,10 @@ Relock after a temperature swing
    from the lock point at -40 C. The pump slews C1 for about a microsecond after the loop closes and
    the R1 C1 tail takes the rest, so relock takes 4.02 us at tt and 5.98 us at ss against 4 us (model
    bench, ring and detector of main at 6b0d96c). With the cascoded pump and the 4-bit DTC of main at
-   7238abe the same case takes 4.10 us at tt and 6.30 us at ss. Not fixed: the plan's wake gear (full
-   pump trim and half of R1 during wake) belongs to the filter and the logic. The model runs it as a
-   study and gives 1.82 us at tt and 3.30 us at ss with the gear held for 3 us after the pump starts.
+   7238abe the same case takes 4.10 us at tt and 6.30 us at ss. The plan's wake gear is now built in
+   the filter (a switch across half of R1, with the pump at trim 15 for 150 cycles after it starts),
+   and with it the wake takes 1.94 us at tt and 3.42 us at ss (model bench, blocks of b7736c3). The
+   logic's gear output is not built yet.
 
 Ring stopped when cold at ss
    With the first ring, band 5 stopped above 0.6 VDD and band 7 ran only from about 0.3 to 0.5 VDD at

@@ -67,8 +67,9 @@ netlist, so a block whose ports change fails at once rather than being wired wro
      - operating points of the pump at trims 0, 8 and 15 with up or dn held
      - Icp against trim
    * - filter
-     - the loop filter's two admittances at 1 MHz
-     - R1, C1 and C2
+     - the loop filter's admittances at 1 MHz with the gear open and closed, and the gear switch
+       closing and opening with both nodes held
+     - R1, C1, C2, the closed R1 and the switch's charge
    * - taps, preset
      - every ladder node at one operating point, and the 0.5 us wake preset from a stale vctrl at
        either rail
@@ -91,6 +92,10 @@ netlist, so a block whose ports change fails at once rather than being wired wro
      - the ring with every output held at 16 bias points of the cycle taken from the free ring, and
        .noise of the current into ph0
      - white and flicker noise current at each bias point
+   * - kick
+     - the ring started from its header on the loop filter at 0.2 and 0.7 VDD, in the bands of 12.0
+       and 16.0, for 80 ns each
+     - the ring's start-up kick for the relock runs
 
 All decks share one pool of three workers (``CADFRAC_MODEL_WORKERS`` sets fewer). The tuning decks
 and the taps go first, because the isf run, the longest, needs the jitter channel's band and lock
@@ -183,14 +188,130 @@ This is the order of the sequencer's START state, and the tap, band and pump tri
 calibration keeps at the calibration temperature, so the stale tap is what the ring's drift makes of
 the temperature swing. With the ring's measured drift, the lock point moves by up to 0.29 V at tt
 and 0.44 V at ss between the extremes. The pump then slews C1 across most of that, and the R1 C1
-tail takes the rest.
+tail takes the rest, which is why the loop needs the wake gear.
 
-The plan's wake gear (the pump at trim 15 and half of R1 while relocking) is not built. The bench
-runs it anyway and prints the worst wake with the gear held for the first 150 cycles after the pump
-starts, then the calibrated trim and the whole R1 (``relock.Gear``). Half of R1 does most of the
-work at tt, since it shortens the tail, but at ss half of R1 with the calibrated trim still
-leaves 4.6 to 4.8 us. Held for 100 cycles instead of 150, the gear leaves 4.06 us at ss. The loop in
-gear keeps 61 to 67 degrees of margin at every wake lock point at tt and ss.
+Wake gear
+~~~~~~~~~
+
+The gear shortens that tail. R1 is built as two 5.75 kohm halves, and a transmission gate across
+the half next to C1 closes while the filter's ``gear`` input is high. For the first 150 reference
+cycles after the pump starts, the logic holds ``gear`` high and the pump at trim 15, and then it
+returns to the calibrated trim and opens the switch (``relock.Gear``). The logic's gear output is
+not built yet, so every bench that instantiates the core holds ``gear`` low.
+
+The switch is sized for the middle of the window, where neither of its devices has much overdrive.
+With w=20 (NMOS) and w=60 (PMOS) at l=0.15 its on-resistance is at most 268 ohm at the bench's
+three levels (ss, 0.45 VDD), and 335 ohm near 0.5 VDD in a short deck of the switch alone. It sits
+next to C1, and its gates are driven by two slow inverters, so that most of its
+channel charge goes into C1 when it opens rather than onto C2, where it would kick the ring.
+
+The filter deck measures R1 with the gear closed at 0.2, 0.45 and 0.7 VDD, and the charge that the
+switch puts onto vctrl and vc1 as it closes and as it opens, with both nodes held. The wake reads the
+closed R1 at its own vctrl and puts the switch's charges onto C2 and C1 at the two edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 37 21 21 21
+
+   * - Gear figure, at 0.2, 0.45 and 0.7 VDD
+     - tt
+     - ss
+     - ff
+   * - R1 closed, share of the whole
+     - 0.504, 0.515, 0.511
+     - 0.506, 0.519, 0.510
+     - 0.503, 0.511, 0.510
+   * - switch on-resistance (ohm)
+     - 51, 179, 124
+     - 78, 268, 137
+     - 34, 104, 103
+   * - charge onto vctrl as it opens (fC)
+     - -2.5, -3.0, +0.6
+     - -2.6, -2.8, +0.7
+     - -2.6, -3.2, +0.7
+   * - charge onto vc1 as it opens (fC)
+     - -16.7, -0.2, +32.0
+     - -14.9, +4.3, +35.1
+     - -17.3, +0.2, +31.8
+
+The on-resistance is read from the closed R1 as if the two halves were equal. The largest charge,
+35 fC onto C1, moves vctrl by about 0.5 mV. Rerun on the parameter files of the bench's runs with
+every switch charge left out, the wake gives the same relock figures at all three corners.
+
+Start-up kick
+~~~~~~~~~~~~~
+
+When the ring starts from its header it pushes charge into vctrl, which first lifts C2 and then
+spreads into C1 through R1. The kick deck starts the ring on the filter, with both nodes at 0.2 VDD
+and then at 0.7 VDD, in each band that 12.0 and 16.0 use at the corner. We take the kick as the
+charge that the filter holds above the start voltage after 50 ns, and the wake interpolates it at
+its own start voltage. In the wake the ring starts two cycles before the preset lets go, and the
+ladder takes up part of the kick in that time. The model puts the whole kick onto C2 at the release,
+so it overstates the kick.
+
+The bench also prints the kick as the phase it takes from the ring at the start, for a look beside
+the loop bench's ``start_kick_ps``. That figure is the phase left at the first fb edge, some 20 to
+40 ns later, so it reads lower.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 37 21 21 21
+
+   * - Kick figure, from 0.2 and 0.7 VDD
+     - tt
+     - ss
+     - ff
+   * - charge (fC)
+     - 153, 89 to 90
+     - 159, 105 to 106
+     - 157, 60
+   * - time constant of vctrl - vc1 (ns)
+     - 30 to 31
+     - 40 to 42
+     - 23
+   * - phase at the start (ps)
+     - 361 to 472
+     - 435 to 616
+     - 194 to 420
+   * - kick deck (CPU s, four runs)
+     - 28.9
+     - 27.6
+     - 62.6
+
+At its measured size the kick is small against the stale tap. Doubling it moves no relock figure,
+and reversing it takes the worst wake at ss from 3.42 to 3.32 us, so the kick costs about 0.1 us
+there and nothing at tt and ff (reruns on the same parameter files). The kick deck costs
+more at ff because the ring runs fastest there and the step follows it.
+
+Relock figures
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Worst wake (us)
+     - tt
+     - ss
+     - ff
+   * - with the gear as built (``relock_us``)
+     - 1.94
+     - 3.42
+     - 1.98
+   * - without the gear
+     - 4.10
+     - 6.30
+     - 2.62
+   * - half of R1 exactly, no switch charge and no kick
+     - 1.84
+     - 3.30
+     - 1.98
+
+The first two rows are the model bench's own (``signoff sim signoff/cadfrac.toml model --corner tt
+--samples 0``, then ss and ff, schematic blocks of b7736c3). The third was run on the parameter files
+of the same runs with a constant share of 0.5. The worst wake is 12.0 from the high edge, except with
+the gear at ff, where it is 16.0 from the low edge. At tt and ss the gear as built is 0.1 us slower
+than the plan's half of R1, because its switch adds 1 to 4 % to the closed half.
 
 Results
 -------
@@ -238,12 +359,12 @@ own ``model_params.json`` with that change. The bandwidth and margin are the ran
      - -45.4
      - -46.6
      - -48.2
-   * - relock (us)
+   * - relock without the gear (us)
      - at most 4
      - 4.10
      - 6.30
      - 2.62
-   * - relock with the wake gear, not built (us)
+   * - relock with the plan's half of R1, before the gear was built (us)
      -
      - 1.82
      - 3.30
@@ -253,6 +374,9 @@ own ``model_params.json`` with that change. The bandwidth and margin are the ran
      - 0
      - 0
      - 0
+
+These runs came before the wake gear was built. The relock with the gear as built is given under
+Relock figures above.
 
 The worst spur lies on the near-integer channels below 16, where the residue ramps slowly and the
 loop follows it (15 + 65280/65536 at tt, 15 + 65535/65536 at ss, 12 + 1/65536 at ff). The pump's balance point and early's threshold lie 3.3, 2.6 and 0.1

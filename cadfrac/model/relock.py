@@ -68,7 +68,7 @@ class WakingPlant(Plant):
     and the ring's start-up kick (C) put onto C2 as the preset lets go.
 
     The ring starts two cycles before the preset ends, and the ladder takes up part of the kick in that
-    time. We put the whole kick on at the release, which is the worse case.
+    time. We put the whole kick on at the release, which overstates it.
     """
 
     def __init__(self, params, initial_cycles, kick=0.0, **options):
