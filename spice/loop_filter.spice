@@ -9,7 +9,7 @@ xr1b mid vc1 vss sky130_fd_pr__res_high_po_1p41 l=23.74
 * The switch's channel charge leaves mostly into C1 because the switch sits on that side and its gates
 * turn off over about 10 ns. On the vctrl side it would land on C2 and kick the ring.
 * w=20 and w=60 at l=0.15 keep it under 340 ohm from 0.2 to 0.7 VDD at every corner (worst at ss near
-* 0.5 VDD, where neither device has much overdrive), so the geared R1 is 0.52 to 0.53 of the whole.
+* 0.5 VDD, where neither device has much overdrive), so the geared R1 is at most 0.53 of the whole.
 xmgear_n mid gear_n vc1 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87
 xmgear_p mid gear_b vc1 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=61.74 ps=72.03
 

@@ -296,7 +296,7 @@ def relock_inputs(corner, params, bands, pool):
     for index, (band, vctrl) in enumerate(kick_points(bands, corner.vdd)):
         charge, tau = fit.kick_charge(folder / f"kick_{index}.txt", vctrl, params.c1, params.c2)
         kicks.setdefault(band, []).append((vctrl, charge))
-        # phase that the kick takes from the ring, as the loop bench's lock-point deck gives it
+        # phase that the kick takes from the ring, to set beside the loop bench's start_kick_ps
         volts = params.tuning_vctrl[band]
         inside = min(max(vctrl, volts[0]), volts[-1])
         phase = -params.slope(inside, band) / params.frequency(inside, band) * charge * params.r1 \
