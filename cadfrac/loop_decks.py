@@ -170,8 +170,8 @@ def top(title, header, netlist, core_file, core_name, vdd, reference, vctrl, vc1
     lines = [f"* cadfrac loop bench: {title}", f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{core_file}"', f'.include "{logic_file}"', "",
              "* supply and reference", f"vsupply vdd 0 {vdd}"] + reference + [
-             "", "* the PLL and its logic, the wake gear held open",
-             _instance("xcore", ["0" if port == "gear" else port for port in core_ports], core_name),
+             "", "* the PLL and its logic",
+             _instance("xcore", core_ports, core_name),
              _instance("xlogic", logic_ports, "logic"), "",
              "* fabric clock load"]
     if fabric_vdd != "vdd":
