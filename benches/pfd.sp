@@ -14,10 +14,10 @@ vpfd vdd_pfd vss {vdd}
 vground vss 0 0
 
 * reference and feedback
-* Sources from python3 -m cadfrac.measure_pfd. The sweep runs at 200 MHz to save time, and then seven
-* cycles run at 50 MHz. The pump's dummy takes about 40 ns to recover from a run of one-sided pulses, which
-* reads as a flat piece of the charge curve, so the sweep takes each step on both sides in turn, from equal
-* arrival outwards, and the window's large steps come last.
+* Sources from python3 -m cadfrac.measure_pfd. The sweep runs at 200 MHz to save time, and then four
+* cycles run at 50 MHz, two at equal arrival and two with fb stopped. The pump's dummy takes about 40 ns
+* to recover from a run of one-sided pulses, which reads as a flat piece of the charge curve, so the sweep
+* takes each step on both sides in turn, from equal arrival outwards, and the window's large steps come last.
 * fb falls with ref, to spare the simulator a second falling edge.
 vref ref_src vss pwl(
 + 0.0000n 0 4.9500n 0 5.0500n {vdd} 7.4500n {vdd} 7.5500n 0 9.9500n 0
@@ -60,9 +60,7 @@ vref ref_src vss pwl(
 + 280.0500n {vdd} 282.4500n {vdd} 282.5500n 0 284.9500n 0 285.0500n {vdd} 287.4500n {vdd}
 + 287.5500n 0 289.9500n 0 290.0500n {vdd} 299.9500n {vdd} 300.0500n 0 309.9500n 0
 + 310.0500n {vdd} 319.9500n {vdd} 320.0500n 0 329.9500n 0 330.0500n {vdd} 339.9500n {vdd}
-+ 340.0500n 0 349.9500n 0 350.0500n {vdd} 359.9500n {vdd} 360.0500n 0 369.9500n 0
-+ 370.0500n {vdd} 379.9500n {vdd} 380.0500n 0 389.9500n 0 390.0500n {vdd} 399.9500n {vdd}
-+ 400.0500n 0 409.9500n 0 410.0500n {vdd} 419.9500n {vdd} 420.0500n 0
++ 340.0500n 0 349.9500n 0 350.0500n {vdd} 359.9500n {vdd} 360.0500n 0
 + )
 rref ref_src ref_in 50
 vfb fb_src vss pwl(
@@ -105,9 +103,7 @@ vfb fb_src vss pwl(
 + 272.5500n 0 275.1200n 0 275.2200n {vdd} 277.4500n {vdd} 277.5500n 0 279.7700n 0
 + 279.8700n {vdd} 282.4500n {vdd} 282.5500n 0 285.1300n 0 285.2300n {vdd} 287.4500n {vdd}
 + 287.5500n 0 289.9500n 0 290.0500n {vdd} 299.9500n {vdd} 300.0500n 0 309.9500n 0
-+ 310.0500n {vdd} 319.9500n {vdd} 320.0500n 0 369.9500n 0 370.0500n {vdd} 379.9500n {vdd}
-+ 380.0500n 0 389.9500n 0 390.0500n {vdd} 399.9500n {vdd} 400.0500n 0 409.9500n 0
-+ 410.0500n {vdd} 419.9500n {vdd} 420.0500n 0
++ 310.0500n {vdd} 319.9500n {vdd} 320.0500n 0
 + )
 rfb fb_src fb_in 50
 
@@ -120,9 +116,7 @@ cw_ref ref vss 5f
 cw_fb fb vss 5f
 
 * enable from the logic
-ven en_src vss pwl(
-+ 0.0000n {vdd} 379.9500n {vdd} 380.0500n 0
-+ )
+ven en_src vss {vdd}
 ren en_src en_in 50
 xen_drive en_in vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 
@@ -154,7 +148,7 @@ xload_inwin inwin vss vss vdd vdd inwin_logic sky130_fd_sc_hd__buf_2
 * the charge of neighbouring 1 ps trials scattered by twice the step it should show. trtol=2 takes a
 * fifth fewer steps than trtol=1 and gave the same figures at tt.
 .option trtol=2 reltol=1e-4 klu
-.tran 1p 430n 0 200p
+.tran 1p 370n 0 200p
 
 .control
 run

@@ -26,8 +26,6 @@ class Cycle:
     enabled: bool
     early: int
     inwin: int
-    up_peak: float
-    dn_peak: float
     charge: float
 
 
@@ -36,8 +34,8 @@ def cycles(waveforms):
 
     delta is fb - ref in seconds, or None when no fb edge comes within 2 ns of the reference edge. early and
     inwin are read as the logic reads them, 10 ns after the edge, or 0.5 ns before the next edge when that
-    comes sooner. The peaks of up and dn are taken from 0.5 ns before the edge to that sampling time. charge
-    is what the pump delivered into the held vctrl from 0.5 ns before this edge to 0.5 ns before the next.
+    comes sooner. charge is what the pump delivered into the held vctrl from 0.5 ns before this edge to 0.5 ns
+    before the next.
     """
     missing = [name for name in SIGNALS if name not in waveforms]
     if missing:
@@ -66,8 +64,7 @@ def cycles(waveforms):
         inwin = int(logic_levels(time, waveforms["inwin"], [sample], half)[0])
         whole = (time >= edge - 0.5e-9) & (time <= edge + period - 0.5e-9)
         charge = float(np.trapezoid(waveforms["i(vhold)"][whole], time[whole]))
-        found.append(Cycle(edge, period, delta, enabled, early, inwin,
-                           float(waveforms["up"][window].max()), float(waveforms["dn"][window].max()), charge))
+        found.append(Cycle(edge, period, delta, enabled, early, inwin, charge))
     return found, vdd
 
 
@@ -199,10 +196,9 @@ def _pwl(name, points, vdd_name):
 
 
 def deck_sources(vdd_name="vdd"):
-    """PWL sources of ref, fb and en for the pfd bench, and the stop time.
+    """PWL sources of ref and fb for the pfd bench, and the stop time.
 
-    After the sweep come seven 50 MHz cycles: two at equal arrival, two with fb stopped, one with fb back
-    and two with en low.
+    After the sweep come four 50 MHz cycles: two at equal arrival and two with fb stopped.
     """
     half = EDGE / 2
     ref, fb = [(0.0, 0)], [(0.0, 0)]
@@ -216,14 +212,12 @@ def deck_sources(vdd_name="vdd"):
         pulse(ref, edge, edge + SWEEP_PERIOD / 2)
         pulse(fb, edge + delta * 1e-12, edge + SWEEP_PERIOD / 2)
         edge += SWEEP_PERIOD
-    slow = [edge + k * SLOW_PERIOD for k in range(7)]
+    slow = [edge + k * SLOW_PERIOD for k in range(4)]
     for index, start in enumerate(slow):
         pulse(ref, start, start + SLOW_PERIOD / 2)
-        if index not in (2, 3):
+        if index < 2:
             pulse(fb, start, start + SLOW_PERIOD / 2)
-    enable = [(0.0, 1), (slow[4] + SLOW_PERIOD / 2 - half, 1), (slow[4] + SLOW_PERIOD / 2 + half, 0)]
-    lines = (_pwl("vref ref_src vss", ref, vdd_name) + _pwl("vfb fb_src vss", fb, vdd_name)
-             + _pwl("ven en_src vss", enable, vdd_name))
+    lines = _pwl("vref ref_src vss", ref, vdd_name) + _pwl("vfb fb_src vss", fb, vdd_name)
     return lines, slow[-1] + SLOW_PERIOD
 
 

@@ -341,6 +341,18 @@ Dead zone from the dummy's recovery
    slope between 0.72 and 1.45 times the pump's gain. In the loop the pulses are one-sided only while it
    acquires, so the pump was left as it is.
 
+Bench time spent on cycles that no row reads
+   The pfd bench ended with one cycle with fb back and two with en low, which gave only the printed
+   ``standby_errors``. We dropped them, so the run stops at 370 ns in place of 430 ns. Up to the new end
+   the waveform is the same sample for sample as before, and every figure that is still printed is
+   unchanged at tt, ss and ff (arbiter offset 0.50, 0.50 and 0.00 ps, window 145, 135 and 145 ps, dead
+   zone 0 ps, no inwin error with fb stopped). The run has 4.4 % fewer time points (15,593 against
+   16,306 at tt). That is less than the spread of CPU time on the shared machine, so the times that
+   ``/usr/bin/time`` gave for ``signoff sim`` do not show it: 3.10, 3.03 and 3.78 core-minutes at tt, ss
+   and ff before, 3.29, 2.93 and 3.92 after. The sweep itself is what the rows need (the dead zone's 1
+   and 2 ps steps, the window's 10 ps steps on both sides, and every trial at equal arrival, where early
+   may read either value), so it was left as it is.
+
 MMD
 ---
 

@@ -192,10 +192,10 @@ def test_sources_give_the_planned_arrival_differences():
     ref = [t for (t, high), (_, before) in zip(_pwl_points(lines, "vref")[1:], _pwl_points(lines, "vref")) if high and not before]
     fb = [t for (t, high), (_, before) in zip(_pwl_points(lines, "vfb")[1:], _pwl_points(lines, "vfb")) if high and not before]
     deltas = sweep_deltas()
-    assert len(ref) == len(deltas) + 7
+    assert len(ref) == len(deltas) + 4
     assert np.diff(ref[:len(deltas)]) == pytest.approx(SWEEP_PERIOD)
     assert (np.array(fb[:len(deltas)]) - np.array(ref[:len(deltas)])) * 1e12 == pytest.approx(deltas, abs=1e-3)
-    assert len(fb) == len(deltas) + 5
+    assert len(fb) == len(deltas) + 2
     assert stop > ref[-1] + 10e-9
 
 

@@ -34,13 +34,8 @@ def main():
     zone = dead_zone(fast_deltas, charges, gain) * 1e12
 
     stopped = [record for record in records if record.enabled and record.delta is None]
-    standby = [record for record in records if not record.enabled]
     if not stopped:
         raise MeasureError("no cycle with fb stopped")
-    if not standby:
-        raise MeasureError("no cycle with en low")
-    standby_errors = sum(record.inwin or record.up_peak > vdd / 2 or record.dn_peak > vdd / 2
-                         for record in standby)
 
     print(f"arbiter_offset_ps = {abs(offset):.2f}")
     print(f"arbiter_offset_signed_ps = {offset:.2f}")
@@ -49,7 +44,6 @@ def main():
     print(f"dead_zone_ps = {zone:.1f}")
     print(f"pump_gain_ua = {gain * 1e6:.2f}")
     print(f"stopped_fb_inwin_errors = {sum(record.inwin for record in stopped)}")
-    print(f"standby_errors = {standby_errors}")
     print(f"power_mw = {power(waveforms, records, vdd) * 1e3:.3f}")
 
 
