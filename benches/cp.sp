@@ -6,13 +6,12 @@ cadfrac charge pump, loop filter and bias
 .include ../spice/loop_filter.spice
 .include ../spice/bias.spice
 
-.param trim=8 level=45 enable=1 pulsed=1 ramp=0 held=1 presetting=0
+.param trim=8 level=45 pulsed=1
 
 * supplies
-* ramp starts them from zero for the bias start-up run.
 vdig vdig 0 {vdd}
-vdd_cp vdd_cp 0 pwl(0 {vdd * (1 - ramp)} 100n {vdd})
-vdd_bias vdd_bias 0 pwl(0 {vdd * (1 - ramp)} 100n {vdd})
+vdd_cp vdd_cp 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
 
 * detector stand-ins
 * Lock-like pulses, 250 ps wide at half swing, every 20 ns from 5 ns, on up and dn together.
@@ -36,7 +35,7 @@ btrim0 trim0_src 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) 
 btrim1 trim1_src 0 v = {vdd} * (floor((floor(v(code) + 0.5)) / 2) - 2 * floor((floor(v(code) + 0.5)) / 4))
 btrim2 trim2_src 0 v = {vdd} * (floor((floor(v(code) + 0.5)) / 4) - 2 * floor((floor(v(code) + 0.5)) / 8))
 btrim3 trim3_src 0 v = {vdd} * floor((floor(v(code) + 0.5)) / 8)
-ven en_src 0 {vdd * enable}
+ven en_src 0 {vdd}
 rtrim0 trim0_src trim0_in 50
 rtrim1 trim1_src trim1_in 50
 rtrim2 trim2_src trim2_in 50
@@ -48,13 +47,11 @@ xbtrim2 trim2_in 0 0 vdig vdig trim2 sky130_fd_sc_hd__buf_2
 xbtrim3 trim3_in 0 0 vdig vdig trim3 sky130_fd_sc_hd__buf_2
 xben en_in 0 0 vdig vdig cp_en sky130_fd_sc_hd__buf_2
 
-* preset schedule: taps 31, 0 and 15 driven onto the filter in turn, the pump tristated
-vpre pre_src 0 pwl(0 0 1.5u 0 1.5001u {vdd * presetting} 2.3u {vdd * presetting} 2.3001u 0 2.8u 0
-+ 2.8001u {vdd * presetting} 3.6u {vdd * presetting} 3.6001u 0 4.0u 0 4.0001u {vdd * presetting}
-+ 4.8u {vdd * presetting} 4.8001u 0)
-vladder ladder_src 0 pwl(0 0 1u 0 1.0001u {vdd * presetting})
-vtap03 tap03_src 0 pwl(0 {vdd * presetting} 2.4u {vdd * presetting} 2.4001u 0 3.7u 0 3.7001u {vdd * presetting})
-vtap4 tap4_src 0 pwl(0 {vdd * presetting} 2.4u {vdd * presetting} 2.4001u 0)
+* preset and ladder held off
+vpre pre_src 0 0
+vladder ladder_src 0 0
+vtap03 tap03_src 0 0
+vtap4 tap4_src 0 0
 rpre pre_src pre_in 50
 rladder ladder_src ladder_in 50
 rtap03 tap03_src tap03_in 50
@@ -66,12 +63,11 @@ xbtap4 tap4_in 0 0 vdig vdig tap4 sky130_fd_sc_hd__buf_2
 
 * held control voltage
 * The 10 ohm resistors damp trapezoidal ringing of the holding currents and move vctrl by under 1 mV.
-* held=0 lets the preset drive the filter alone.
 bhold hold_src 0 v = v(level) / 100 * {vdd}
 vhold hold hold_src 0
 vhold1 hold1 hold_src 0
-rhold hold vctrl {10 + (1 - held) * 1e12}
-rhold1 hold1 vc1 {10 + (1 - held) * 1e12}
+rhold hold vctrl 10
+rhold1 hold1 vc1 10
 
 xcp up upb dn dnb trim0 trim1 trim2 trim3 cp_en preset vpre vctrl vc1 nbias vdd_cp 0 cp
 xfilter vctrl vc1 0 loop_filter
@@ -81,22 +77,7 @@ xbias ladder_en tap03 tap03 tap03 tap03 tap4 vpre nbias vdd_bias 0 bias
 set wr_singlescale
 set wr_vecnames
 
-* preset and bias start-up
-alterparam ramp=1
-alterparam held=0
-alterparam presetting=1
-alterparam enable=0
-alterparam pulsed=0
-reset
-tran 1n 4.9u 0 4n
-wrdata preset.txt v(vdd_cp) v(nbias) v(preset) v(ladder_en) v(vpre) v(vctrl) v(vc1)
-alterparam ramp=0
-alterparam held=1
-alterparam presetting=0
-alterparam enable=1
-
-* operating points: up held and dn held at every trim in the middle of the window, and up, dn and both
-* held at trims 0, 8 and 15 there and at the window's ends
+* operating points: up, dn and both held at trims 0, 8 and 15, in the middle of the window and at its ends
 * Sources are stepped with alter, which needs no reset between points.
 alterparam pulsed=0
 reset
@@ -106,24 +87,20 @@ echo "kind trim level ivctrl ivc1 isupply ibias" > points.txt
 echo "idle 8 45 $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
 foreach level 45 20 70
   alter vlevel dc = $level
-  foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach trim 0 8 15
     alter vcode dc = $trim
-    if $level = 45 | $trim = 0 | $trim = 8 | $trim = 15
-      alter vupheld dc = $high
-      alter vdnheld dc = 0
-      op
-      echo "up $trim $level $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
-      alter vupheld dc = 0
-      alter vdnheld dc = $high
-      op
-      echo "dn $trim $level $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
-    end
-    if $trim = 0 | $trim = 8 | $trim = 15
-      alter vupheld dc = $high
-      alter vdnheld dc = $high
-      op
-      echo "both $trim $level $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
-    end
+    alter vupheld dc = $high
+    alter vdnheld dc = 0
+    op
+    echo "up $trim $level $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
+    alter vupheld dc = 0
+    alter vdnheld dc = $high
+    op
+    echo "dn $trim $level $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
+    alter vupheld dc = $high
+    alter vdnheld dc = $high
+    op
+    echo "both $trim $level $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
   end
 end
 
@@ -137,24 +114,18 @@ foreach level 20 70
   op
   echo "off 8 $level $&i(vhold) $&i(vhold1) $&i(vdd_cp) $&i(vdd_bias)" >> points.txt
 end
-alterparam enable=0
-
-* lock-like pulses with the pump tristated
-alterparam pulsed=1
-alterparam level=45
-reset
-tran 10p 45n 0 50p
-wrdata tristate.txt i(vhold) i(vhold1)
-alterparam enable=1
 
 * lock-like pulses at both ends and the middle of the window, trims 0, 8 and 15
+* The measured cycle ends at 40 ns. A run stopped there took another last step and moved one offset at tt
+* in its fourth digit, so each run goes on to 40.1 ns, and its steps up to 40 ns are those of a longer run.
+alterparam pulsed=1
 foreach level 20 45 70
   foreach trim 0 8 15
     alterparam level=$level
     alterparam trim=$trim
     reset
-    tran 10p 45n 0 20p
-    wrdata pump_{$trim}_{$level}.txt i(vhold) i(vhold1)
+    tran 10p 40.1n 0 20p
+    wrdata pump_{$trim}_{$level}.txt i(vhold) i(vhold1) v(vdd_cp)
   end
 end
 .endc

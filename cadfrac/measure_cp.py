@@ -1,4 +1,4 @@
-"""Charge-pump, preset and bias figures from the cp bench's waveforms and operating points."""
+"""Charge-pump figures from the cp bench's operating points and pulse runs."""
 
 import math
 from pathlib import Path
@@ -126,36 +126,3 @@ def worst(values):
 
 def largest_magnitude(values):
     return worst(abs(value) for value in values)
-
-
-def settle_time(time, values, target, tolerance, start, stop):
-    """Time from start until every waveform in values stays within tolerance of target, up to stop."""
-    inside = None
-    for value in values:
-        t, v = _arrays(time, value)
-        window = (t >= start) & (t <= stop)
-        if not np.any(window):
-            raise MeasureError("settling window holds no samples")
-        far = window & (np.abs(v - target) > tolerance)
-        if far[np.flatnonzero(window)[-1]]:
-            raise MeasureError(f"waveform is still {abs(v[window][-1] - target):.3g} from target at the window's end")
-        last = t[np.flatnonzero(far)[-1]] if np.any(far) else start
-        inside = last if inside is None else max(inside, last)
-    if inside is None:
-        raise MeasureError("no waveform given")
-    return inside - start
-
-
-def start_up_time(time, value, share=0.01, final_span=100e-9):
-    """Time from the record's start until value stays within share of its final value (the mean over final_span)."""
-    time, value = _arrays(time, value)
-    final = mean(time, value, time[-1] - final_span, time[-1])
-    if abs(final) < 1e-3:
-        raise MeasureError("final value is zero, so the circuit never started")
-    far = np.abs(value - final) > share * abs(final)
-    if not np.any(far):
-        raise MeasureError("waveform starts settled, so the ramp is missing")
-    index = np.flatnonzero(far)[-1]
-    if index + 1 >= time.size or time[-1] - time[index] < final_span:
-        raise MeasureError("waveform does not settle before the final span")
-    return float(time[index + 1] - time[0])

@@ -516,6 +516,19 @@ Slow preset at ss
    The preset took 0.55 us at ss. The ladder was cut from 3.6 to 3.0 kohm and the selector and preset
    switches widened.
 
+Bench time spent on runs that no row reads
+   Besides what its rows read, the cp bench ran the 4.9 us preset and bias start-up run, the tristated
+   pulse run and 26 operating points for the trims between 0, 8 and 15. We dropped those. The
+   supply is now read from the pulse run at trim 8, and the pulse runs stop at 40.1 ns in place of
+   45 ns, because the measured cycle ends at 40 ns. A first try stopped them at 40 ns exactly, which
+   changed the last step and moved one per-point offset at tt from -1.603 to -1.604 ps. At 40.1 ns every
+   sample up to 40.09 ns and every operating point is the same as before, and every figure that is
+   still printed is unchanged at tt, ss and ff (Icp at trim 8 50.23, 39.88 and 63.13 uA, mismatch
+   0.004853, 0.01833 and 0.003761 %, offset 2.924, 5.14 and 2.884 ps). ``/usr/bin/time`` gave 2.95,
+   2.91 and 2.97 core-minutes for ``signoff sim`` at tt, ss and ff before, and 2.02, 2.11 and 2.32
+   after. The preset's settling and the bias start-up time are no longer measured in CI. The model
+   bench still runs its own preset decks for the preset error.
+
 Logic and the behavioural loop
 ------------------------------
 

@@ -18,8 +18,6 @@ from cadfrac.measure_cp import (
     pulse_charge,
     pump_currents,
     read_points,
-    settle_time,
-    start_up_time,
     worst,
 )
 
@@ -29,7 +27,7 @@ HEADER = "kind trim level ivctrl ivc1 isupply ibias\n"
 
 def lock_pulses(charge, leak=0.0, step=5e-12, stop=None):
     """Holding-source current for lock-like pulses: 250 ps of up and dn, each leaving charge."""
-    stop = PULSES * PERIOD + FIRST_PULSE if stop is None else stop
+    stop = PULSES * PERIOD if stop is None else stop
     samples = int(round(stop / step))
     time = np.arange(samples + 1) * step
     current = np.full_like(time, leak)
@@ -129,36 +127,6 @@ def test_worst_either_order():
         worst([])
 
 
-def test_settle_time_of_an_exponential():
-    time = np.linspace(0, 1e-6, 20001)
-    tau = 60e-9
-    fast = 0.36 + 0.9 * np.exp(-time / tau)
-    slow = 0.36 + 0.9 * np.exp(-time / (2 * tau))
-    expected = tau * np.log(0.9 / 5e-3)
-    assert settle_time(time, [fast], 0.36, 5e-3, 0, 1e-6) == pytest.approx(expected, rel=1e-3)
-    assert settle_time(time, [fast, slow], 0.36, 5e-3, 0, 1e-6) == pytest.approx(2 * expected, rel=1e-3)
-    assert settle_time(time, [slow, fast], 0.36, 5e-3, 0, 1e-6) == pytest.approx(2 * expected, rel=1e-3)
-
-
-def test_settle_time_fails_when_never_settled():
-    time = np.linspace(0, 1e-6, 1001)
-    value = 0.36 + 0.9 * np.exp(-time / 1e-6)
-    with pytest.raises(MeasureError):
-        settle_time(time, [value], 0.36, 5e-3, 0, 1e-6)
-
-
-def test_start_up_time():
-    time = np.linspace(0, 4e-6, 40001)
-    value = 0.78 * (1 - np.exp(-time / 50e-9))
-    assert start_up_time(time, value) == pytest.approx(50e-9 * np.log(100), rel=2e-3)
-
-
-def test_start_up_fails_when_dead():
-    time = np.linspace(0, 4e-6, 4001)
-    with pytest.raises(MeasureError):
-        start_up_time(time, np.zeros_like(time))
-
-
 def write_wrdata(path, columns):
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
@@ -168,31 +136,20 @@ def write_wrdata(path, columns):
 
 def bench_folder(folder, charges, icp_ua=50.0, mismatch=0.01):
     """A run folder as the cp bench writes it, with known currents and pulse charges."""
-    time = np.linspace(0, 4.9e-6, 4901)
-    vpre = np.where(time < 2.4e-6, 1.26, np.where(time < 3.7e-6, 0.36, 0.8))
-    settled = vpre.copy()
-    for start, stop in ((1.5e-6, 2.3e-6), (2.8e-6, 3.6e-6), (4.0e-6, 4.8e-6)):
-        inside = (time >= start) & (time < stop)
-        settled[inside] = vpre[inside] + 0.5 * np.exp(-(time[inside] - start) / 50e-9)
-    write_wrdata(folder / "preset.txt", {
-        "time": time, "v(vdd_cp)": np.full_like(time, 1.8), "v(nbias)": 0.78 * (1 - np.exp(-time / 50e-9)),
-        "v(preset)": np.zeros_like(time), "v(ladder_en)": np.zeros_like(time), "v(vpre)": vpre,
-        "v(vctrl)": settled, "v(vc1)": settled})
     rows = []
     for level in (45, 20, 70):
-        for trim in range(16):
+        for trim in (0, 8, 15):
             scale = (trim + 8) / 16
             current = icp_ua * 1e-6 * scale
             rows += [f"up {trim} {level} {current:.6e} 0 -2e-4 -4e-5", f"dn {trim} {level} {-current:.6e} 0 -2e-4 -4e-5",
                      f"both {trim} {level} {current * mismatch / 100:.6e} 0 -2e-4 -4e-5"]
     rows += ["idle 8 45 0 0 -2e-4 -4e-5", "off 8 20 3e-10 -1e-10 0 0", "off 8 70 -2e-10 1e-10 0 0"]
     points_file(folder, rows)
-    time, current = lock_pulses(0.0, stop=2.25 * PERIOD)
-    write_wrdata(folder / "tristate.txt", {"time": time, "i(vhold)": current, "i(vhold1)": np.zeros_like(time)})
     for (trim, level), charge in charges.items():
         time, current = lock_pulses(charge)
         write_wrdata(folder / f"pump_{trim}_{level}.txt",
-                     {"time": time, "i(vhold)": 0.75 * current, "i(vhold1)": 0.25 * current})
+                     {"time": time, "i(vhold)": 0.75 * current, "i(vhold1)": 0.25 * current,
+                      "v(vdd_cp)": np.full_like(time, 1.8)})
 
 
 def run_post(folder):
@@ -222,7 +179,7 @@ def test_post_known_answer(tmp_path):
     assert out["icp_mismatch_pct"] == pytest.approx(0.01, rel=1e-3)
     assert out["leakage_na"] == pytest.approx(0.4, rel=1e-3)
     assert out["power_mw"] == pytest.approx(0.36, rel=1e-3)
-    assert out["preset_settle_us"] == pytest.approx(50e-3 * np.log(0.5 / 5e-3), rel=0.05)
+    assert out["bias_power_mw"] == pytest.approx(0.072, rel=1e-3)
 
 
 def test_post_fails_on_an_empty_folder(tmp_path):
@@ -232,7 +189,9 @@ def test_post_fails_on_an_empty_folder(tmp_path):
 
 
 def test_post_fails_on_a_garbled_file(tmp_path):
-    (tmp_path / "preset.txt").write_text("time v(vdd_cp)\n0 0\n1e-9 nonsense\n")
+    charges = {(trim, level): 0.0 for trim in (0, 8, 15) for level in (20, 45, 70)}
+    bench_folder(tmp_path, charges)
+    (tmp_path / "pump_0_20.txt").write_text("time i(vhold) i(vhold1) v(vdd_cp)\n0 0 0 1.8\n1e-9 nonsense 0 1.8\n")
     done = run_post(tmp_path)
     assert done.returncode != 0
 
