@@ -39,6 +39,17 @@ Tuning curve steep at the bottom and flat at the top
    points of 600, 700 and 800 MHz is now -0.31 to -0.35 /V at tt, -0.26 to -0.29 /V at ss and -0.36
    to -0.38 /V at ff (vco bench).
 
+Bench time: the sweep was kept
+   The vco bench was not cut. Each band's edge points depend on the whole sweep before them, because
+   vctrl is driven through 50 ohm while R1 is still charging C1 (at the end of band 0's sweep at tt vctrl
+   sits 3.6 mV below its source). We ran band 0 alone at tt in a trial deck with a 25.4 ps step, once
+   with the full sweep and once without the eight inner levels. Dropping them moved the points at
+   0.7 VDD from 380.295 and 380.269 MHz to 380.360 and 380.307 MHz, and band 0's pushing from 588.2 to
+   588.9 MHz/V. Every band's edges feed the overlap row, the pushing band is 3, 5 and 1 at tt, ss and
+   ff, and the lock points of 600 to 800 MHz fall in bands 0 to 6, whose Kvco figures the design review
+   reads (L-4), so no band can lose levels without moving a row or a printed figure. The bench takes
+   3.71, 3.53 and 4.87 core-minutes at tt, ss and ff (``/usr/bin/time`` on ``signoff sim``).
+
 Varactor wells on vctrl
    With the varactor wells tied to vctrl, the varactors raised the frequency as vctrl rose, which
    bent the top of the curve upward once the loads were linearised (up to +0.11 /V at 0.65 VDD in
