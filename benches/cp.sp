@@ -118,12 +118,14 @@ end
 * lock-like pulses at both ends and the middle of the window, trims 0, 8 and 15
 * The measured cycle ends at 40 ns. A run stopped there took another last step and moved one offset at tt
 * in its fourth digit, so each run goes on to 40.1 ns, and its steps up to 40 ns are those of a longer run.
+* The runs step their sources with alter in place of a reset, which gives the same waveforms without
+* loading the circuit again.
 alterparam pulsed=1
+reset
 foreach level 20 45 70
   foreach trim 0 8 15
-    alterparam level=$level
-    alterparam trim=$trim
-    reset
+    alter vlevel dc = $level
+    alter vcode dc = $trim
     tran 10p 40.1n 0 20p
     wrdata pump_{$trim}_{$level}.txt i(vhold) i(vhold1) v(vdd_cp)
   end
