@@ -28,7 +28,8 @@ xiup up 0 0 vdig vdig upb sky130_fd_sc_hd__inv_1
 xidn dn 0 0 vdig vdig dnb sky130_fd_sc_hd__inv_1
 
 * control words
-* The trim code and the control level are voltages, so that the operating points can step them with alter.
+* The trim code and the control level are voltages, so that the operating points and pulse runs can step
+* them with alter.
 vcode code 0 {trim}
 vlevel level 0 {level}
 btrim0 trim0_src 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))

@@ -196,6 +196,16 @@ def test_post_fails_on_a_garbled_file(tmp_path):
     assert done.returncode != 0
 
 
+def test_post_fails_without_the_supply(tmp_path):
+    charges = {(trim, level): 0.0 for trim in (0, 8, 15) for level in (20, 45, 70)}
+    bench_folder(tmp_path, charges)
+    time, current = lock_pulses(0.0)
+    write_wrdata(tmp_path / "pump_8_45.txt", {"time": time, "i(vhold)": current, "i(vhold1)": np.zeros_like(time)})
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "power_mw" not in done.stdout
+
+
 def test_post_fails_without_a_pulse_run(tmp_path):
     charges = {(trim, level): 0.0 for trim in (0, 8, 15) for level in (20, 45, 70)}
     bench_folder(tmp_path, charges)

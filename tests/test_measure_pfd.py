@@ -196,6 +196,7 @@ def test_sources_give_the_planned_arrival_differences():
     assert np.diff(ref[:len(deltas)]) == pytest.approx(SWEEP_PERIOD)
     assert (np.array(fb[:len(deltas)]) - np.array(ref[:len(deltas)])) * 1e12 == pytest.approx(deltas, abs=1e-3)
     assert len(fb) == len(deltas) + 2
+    assert fb[-1] == pytest.approx(ref[-3])
     assert stop > ref[-1] + 10e-9
 
 
