@@ -358,11 +358,11 @@ Bench time spent on cycles that no row reads
    the waveform is the same sample for sample as before, and every figure that is still printed is
    unchanged at tt, ss and ff (arbiter offset 0.50, 0.50 and 0.00 ps, window 145, 135 and 145 ps, dead
    zone 0 ps, no inwin error with fb stopped). The run has 4.4 % fewer time points (15,593 against
-   16,306 at tt). That is less than the spread of CPU time on the shared machine, so the times that
-   ``/usr/bin/time`` gave for ``signoff sim`` do not show it: 3.10, 3.03 and 3.78 core-minutes at tt, ss
-   and ff before, 3.29, 2.93 and 3.92 after. The sweep itself is what the rows need (the dead zone's 1
-   and 2 ps steps, the window's 10 ps steps on both sides, and every trial at equal arrival, where early
-   may read either value), so it was left as it is.
+   16,306 at tt). ``/usr/bin/time`` on ``signoff sim`` gave 9.91 and 11.67 core-minutes for tt, ss and
+   ff together before, and 10.14 and 10.59 after, so the saving is smaller than the spread of CPU time
+   on the shared machine. The sweep itself is what the rows need (the dead zone's 1 and 2 ps steps, the
+   window's 10 ps steps on both sides, and every trial at equal arrival, where early may read either
+   value), so it was left as it is.
 
 MMD
 ---
@@ -529,14 +529,15 @@ Slow preset at ss
 
 Bench time spent on runs that no row reads
    Besides what its rows read, the cp bench ran the 4.9 us preset and bias start-up run, the tristated
-   pulse run and 26 operating points for the trims between 0, 8 and 15. We dropped those. The
-   supply is now read from the pulse run at trim 8, and the pulse runs stop at 40.1 ns in place of
-   45 ns, because the measured cycle ends at 40 ns. A first try stopped them at 40 ns exactly, which
-   changed the last step and moved one per-point offset at tt from -1.603 to -1.604 ps. At 40.1 ns every
-   sample up to 40.09 ns and every operating point is the same as before, and every figure that is
-   still printed is unchanged at tt, ss and ff (Icp at trim 8 50.23, 39.88 and 63.13 uA, mismatch
-   0.004853, 0.01833 and 0.003761 %, offset 2.924, 5.14 and 2.884 ps). ``/usr/bin/time`` gave 2.95,
-   2.91 and 2.97 core-minutes for ``signoff sim`` at tt, ss and ff before, and 2.02, 2.11 and 2.32
+   pulse run and 26 operating points for the trims between 0, 8 and 15. We dropped those. The supply is
+   now read from the pulse run at trim 8, and the pulse runs stop at 40.1 ns in place of 45 ns, because
+   the measured cycle ends at 40 ns. A first try stopped them at 40 ns exactly, which changed the last
+   step and moved one per-point offset at tt from -1.603 to -1.604 ps. The pulse runs also step vlevel
+   and vcode with alter in place of a reset, which saves loading the circuit eight times. With both,
+   every sample up to 40.09 ns and every operating point is the same as before, and every figure that
+   is still printed is unchanged at tt, ss and ff (Icp at trim 8 50.23, 39.88 and 63.13 uA, mismatch
+   0.004853, 0.01833 and 0.003761 %, offset 2.924, 5.14 and 2.884 ps). ``/usr/bin/time`` on
+   ``signoff sim`` gave 8.82 and 9.92 core-minutes for tt, ss and ff together before, and 6.27 and 6.78
    after. The preset's settling and the bias start-up time are no longer measured in CI. The model
    bench still runs its own preset decks for the preset error.
 
