@@ -39,6 +39,17 @@ Tuning curve steep at the bottom and flat at the top
    points of 600, 700 and 800 MHz is now -0.31 to -0.35 /V at tt, -0.26 to -0.29 /V at ss and -0.36
    to -0.38 /V at ff (vco bench).
 
+Bench time: the sweep was kept
+   The vco bench was not cut. Each band's edge points depend on the whole sweep before them, because
+   vctrl is driven through 50 ohm while R1 is still charging C1 (at the end of band 0's sweep at tt vctrl
+   sits 3.6 mV below its source). We ran band 0 alone at tt in a trial deck with a 25.4 ps step, once
+   with the full sweep and once without the eight inner levels. Dropping them moved the points at
+   0.7 VDD from 380.295 and 380.269 MHz to 380.360 and 380.307 MHz, and band 0's pushing from 588.2 to
+   588.9 MHz/V. Every band's edges feed the overlap row, the pushing band is 3, 5 and 1 at tt, ss and
+   ff, and the lock points of 600 to 800 MHz fall in bands 0 to 6, whose Kvco figures the design review
+   reads (L-4), so no band can lose levels without moving a row or a printed figure. The bench takes
+   3.71, 3.53 and 4.87 core-minutes at tt, ss and ff (``/usr/bin/time`` on ``signoff sim``).
+
 Varactor wells on vctrl
    With the varactor wells tied to vctrl, the varactors raised the frequency as vctrl rose, which
    bent the top of the curve upward once the loads were linearised (up to +0.11 /V at 0.65 VDD in
@@ -341,6 +352,13 @@ Dead zone from the dummy's recovery
    slope between 0.72 and 1.45 times the pump's gain. In the loop the pulses are one-sided only while it
    acquires, so the pump was left as it is.
 
+Bench time spent on cycles that no row reads
+   The pfd bench ends with one cycle with fb back and two with en low, which give only the printed
+   ``standby_errors``. Dropping them stopped the run at 370 ns in place of 430 ns with every other
+   figure unchanged at tt, ss and ff, but it saved only 4.4 % of the time points (15,593 against
+   16,306 at tt), less than the spread of CPU time on the shared machine, and it would have left no
+   run in which en low clears inwin. The cycles were kept.
+
 MMD
 ---
 
@@ -503,6 +521,20 @@ False leakage in the bench
 Slow preset at ss
    The preset took 0.55 us at ss. The ladder was cut from 3.6 to 3.0 kohm and the selector and preset
    switches widened.
+
+Bench time spent on runs that no row reads
+   Besides what its rows read, the cp bench ran the 4.9 us preset and bias start-up run, the tristated
+   pulse run and 26 operating points for the trims between 0, 8 and 15. We dropped those. The supply is
+   now read from the pulse run at trim 8, and the pulse runs stop at 40.1 ns in place of 45 ns, because
+   the measured cycle ends at 40 ns. A first try stopped them at 40 ns exactly, which changed the last
+   step and moved one per-point offset at tt from -1.603 to -1.604 ps. The pulse runs also step vlevel
+   and vcode with alter in place of a reset, which saves loading the circuit eight times. With both,
+   every sample up to 40.09 ns and every operating point is the same as before, and every figure that
+   is still printed is unchanged at tt, ss and ff (Icp at trim 8 50.23, 39.88 and 63.13 uA, mismatch
+   0.004853, 0.01833 and 0.003761 %, offset 2.924, 5.14 and 2.884 ps). ``/usr/bin/time`` on
+   ``signoff sim`` gave 8.82 and 9.92 core-minutes for tt, ss and ff together before, and 6.27 and 6.78
+   after. The preset's settling and the bias start-up time are no longer measured in CI. The model
+   bench still runs its own preset decks for the preset error.
 
 Loop filter
 -----------
