@@ -1,8 +1,10 @@
 """Division checks for the mmd bench, and the stimulus plan its deck was written from."""
 
+from typing import NamedTuple
+
 import numpy as np
 
-from cadfrac.edges import WaveformError, crossings, logic_levels
+from cadfrac.edges import WaveformError, crossings, logic_levels, read_wrdata
 
 WORD_BITS = ("p0", "p1", "p2", "p3", "ext")
 
@@ -90,40 +92,115 @@ def register_edges_for(fb_edges, register_clock, period):
     return np.array(found)
 
 
+class Checked(NamedTuple):
+    divisions: list
+    held: int
+    delay: float
+    after_fb: float
+    fb: list
+    toggles: list
+
+
+def enabled_spans(time, enable, vdd):
+    """(rise, fall) of every pulse of div_en; the last may run to the end of the run (fall = inf)."""
+    level, hysteresis = vdd / 2, vdd / 10
+    rises = crossings(time, enable, level, "rise", hysteresis)
+    falls = crossings(time, enable, level, "fall", hysteresis)
+    if rises.size == 0:
+        raise WaveformError("div_en never rose")
+    spans = []
+    for rise in rises:
+        later = falls[falls > rise]
+        spans.append((float(rise), float(later[0]) if later.size else np.inf))
+    return spans
+
+
 def check_run(waves, vdd, aperture):
-    """Divisions of a written bench run: vectors clk, fb, div_en, m0 (the register's reference edge) and the
-    word pins.
+    """Divisions of a written bench run: vectors clk, fb, div_en, div_toggle, m0 (the register's reference
+    edge) and the word pins. div_en may pulse several times, and each pulse is checked as a run of its own.
 
     Returns the divisions, the number of fb edges while div_en was low, the median delay from a clock edge to
-    fb, and the median delay from fb to the register edge.
+    fb, the median delay from fb to the register edge, the fb edges of each pulse, and (count, toggle state,
+    delay) for the fb edge that ends each division.
     """
-    for name in ("clk", "fb", "div_en", "m0") + WORD_BITS:
+    for name in ("clk", "fb", "div_en", "div_toggle", "m0") + WORD_BITS:
         if name not in waves:
             raise WaveformError(f"no vector {name} in the waveform file")
     time = waves["time"]
     level, hysteresis = vdd / 2, vdd / 10
     clock_edges = crossings(time, waves["clk"], level, "rise", hysteresis)
     fb_edges = crossings(time, waves["fb"], level, "rise", hysteresis)
-    enable = crossings(time, waves["div_en"], level, "rise", hysteresis)
-    if enable.size != 1:
-        raise WaveformError(f"div_en must rise exactly once, it rose {enable.size} times")
     if clock_edges.size < 2:
         raise WaveformError("no clock edges")
-    held = fb_edges[fb_edges < enable[0]]
-    fb_edges = fb_edges[fb_edges >= enable[0]]
-    if fb_edges.size < 2:
-        raise WaveformError("fewer than two fb edges after div_en, so no division can be checked")
+    spans = enabled_spans(time, waves["div_en"], vdd)
     period = float(np.median(np.diff(clock_edges)))
-    register = register_edges_for(fb_edges[:-1], crossings(time, waves["m0"], level, "rise", hysteresis), period)
+    register_clock = crossings(time, waves["m0"], level, "rise", hysteresis)
     changes = np.concatenate([crossings(time, waves[name], level, edge, hysteresis)
                               for name in WORD_BITS for edge in ("rise", "fall")])
 
     def word_at(moment):
         return [int(logic_levels(time, waves[name], [moment], level)[0]) for name in WORD_BITS]
 
-    divisions = check_divisions(clock_edges, fb_edges, register, aperture, changes, word_at)
-    delays = [edge - clock_edges[clock_edges < edge].max() for edge in fb_edges if np.any(clock_edges < edge)]
-    return divisions, held.size, float(np.median(delays)), float(np.median(register - fb_edges[:-1]))
+    divisions, delays, after_fb, toggles, pulses = [], [], [], [], []
+    inside = np.zeros(fb_edges.size, bool)
+    for rise, fall in spans:
+        edges = fb_edges[(fb_edges >= rise) & (fb_edges < fall)]
+        inside |= (fb_edges >= rise) & (fb_edges < fall)
+        if edges.size < 2:
+            raise WaveformError(f"fewer than two fb edges after div_en rose at {rise * 1e9:.3f} ns")
+        register = register_edges_for(edges[:-1], register_clock, period)
+        found = check_divisions(clock_edges, edges, register, aperture, changes, word_at)
+        divisions += found
+        after_fb += list(register - edges[:-1])
+        last = [clock_edges[clock_edges < edge].max() for edge in edges]
+        delays += list(edges - np.array(last))
+        states = logic_levels(time, waves["div_toggle"], last, level)
+        toggles += [(division[1], int(state), float(edge - clock))
+                    for division, state, edge, clock in zip(found, states[1:], edges[1:], last[1:])]
+        pulses.append(edges)
+    return Checked(divisions, int(np.count_nonzero(~inside)), float(np.median(delays)), float(np.median(after_fb)),
+                   pulses, toggles)
+
+
+def toggle_split(samples):
+    """fb's delay with the toggle flop low and high, and high less low, from (count, state, delay) samples.
+
+    Both states are compared within each count, because fb's delay also depends on the division's own word,
+    and the results are means over the counts that show both states.
+    """
+    by_count = {}
+    for count, state, delay in samples:
+        if state not in (0, 1):
+            raise WaveformError(f"toggle state {state} is not 0 or 1")
+        by_count.setdefault(count, ([], []))[state].append(delay)
+    pairs = [(np.mean(low), np.mean(high)) for low, high in by_count.values() if low and high]
+    if not pairs:
+        raise WaveformError("no division count was seen with the toggle flop both low and high")
+    low, high = (float(np.mean(column)) for column in zip(*pairs))
+    return low, high, high - low
+
+
+def fb_toggle_split(path, vdd):
+    """toggle_split of a run of one held word: vectors clk, fb, div_en and div_toggle, div_en rising once."""
+    waves = read_wrdata(path)
+    for name in ("clk", "fb", "div_en", "div_toggle"):
+        if name not in waves:
+            raise WaveformError(f"{path}: no vector {name}")
+    time = waves["time"]
+    level, hysteresis = vdd / 2, vdd / 10
+    spans = enabled_spans(time, waves["div_en"], vdd)
+    if len(spans) != 1:
+        raise WaveformError(f"{path}: div_en must rise once, it rose {len(spans)} times")
+    clock_edges = crossings(time, waves["clk"], level, "rise", hysteresis)
+    fb_edges = crossings(time, waves["fb"], level, "rise", hysteresis)
+    fb_edges = fb_edges[fb_edges > spans[0][0]]
+    if fb_edges.size < 3 or clock_edges.size < 2 or clock_edges[0] >= fb_edges[0]:
+        raise WaveformError(f"{path}: too few clock or fb edges after div_en")
+    last = np.array([clock_edges[clock_edges < edge].max() for edge in fb_edges])
+    counts = [int(np.count_nonzero((clock_edges >= start) & (clock_edges < stop)))
+              for start, stop in zip(fb_edges, fb_edges[1:])]
+    states = logic_levels(time, waves["div_toggle"], last[1:], level)
+    return toggle_split(list(zip(counts, states.tolist(), fb_edges[1:] - last[1:])))
 
 
 def aperture_trials(time, clock, data, outputs, vdd):
@@ -231,15 +308,6 @@ def aperture_probes(planned, side, vdd, push_out=0.1, disturbance=0.1):
             float(planned[last_bad] + planned[last_bad + 1]) / 2)
 
 
-def supply_power(time, current, voltage, start, stop):
-    """Mean power drawn between start and stop, from the current into the supply source (negative)."""
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 2:
-        raise WaveformError("no samples in the power window")
-    power = -np.asarray(current)[inside] * np.asarray(voltage)[inside]
-    return float(np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def plan(divisions, release_cycle, first_ratio):
     """fb edges, word changes and clock frequency steps, in clock cycles, for the bench deck.
 
@@ -282,18 +350,40 @@ def _times(steps):
     return time_of, corners
 
 
-def deck_sources(divisions, release_cycle, first_ratio, lead, edge, vdd_name="vdd", tail=2):
-    """ngspice source lines for the plan: phase and edge-fraction nodes, div_en and the word bits. The run
-    stops tail cycles after the last planned fb edge.
+# Between segments of one run, div_en falls this many cycles after the last planned fb edge, the word
+# moves to the next segment's first one while the divider is held, and the next release follows.
+HOLD_FALL = 2.5
+HOLD_WORD = 4.5
+HOLD_CYCLES = 7
+
+
+def deck_sources(segments, release_cycle, lead, edge, vdd_name="vdd", tail=2):
+    """ngspice source lines for the plans of one or more segments, each (first ratio, divisions): phase and
+    edge-fraction nodes, div_en and the word bits. The divider is held between segments, so each starts
+    from its release as a run of its own would. The run stops tail cycles after the last planned fb edge.
 
     lead is the time by which a source change leads its place in the plan, either one time or (rising,
     falling) for bits that rise and fall, because the pin buffers take the two edges at different speeds.
+    Returns the lines, the stop time, (fb edges, word changes) of each segment and the cycle-to-time map.
     """
     rising, falling = lead if isinstance(lead, tuple) else (lead, lead)
-    edges, changes, steps = plan(divisions, release_cycle, first_ratio)
+    plans, steps, moves, releases, holds = [], [], [], [], []
+    release = release_cycle
+    for index, (first, divisions) in enumerate(segments):
+        edges, changes, segment_steps = plan(divisions, release, first)
+        plans.append((edges, changes))
+        for step in segment_steps:
+            if not steps or steps[-1][1] != step[1]:
+                steps.append(step)
+        releases.append(release)
+        moves += changes
+        if index + 1 < len(segments):
+            holds.append(edges[-1] + HOLD_FALL)
+            moves.append((edges[-1] + HOLD_WORD, segments[index + 1][0]))
+            release = edges[-1] + HOLD_CYCLES
     steps = [(0.0, steps[0][1])] + steps[1:]
     time_of, corners = _times(steps)
-    stop_cycle = edges[-1] + tail
+    stop_cycle = plans[-1][0][-1] + tail
     phase = [(0.0, 0.0)] + [(time_of(cycle), cycle) for cycle, _, _ in corners[1:]] + [(time_of(stop_cycle), stop_cycle)]
     fraction = []
     for cycle, _, frequency in corners:
@@ -303,10 +393,18 @@ def deck_sources(divisions, release_cycle, first_ratio, lead, edge, vdd_name="vd
     for time, value in fraction[1:]:
         points += [(time, points[-1][1]), (time + 1e-12, value)]
     lines.append("vfr fraction 0 pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in points) + ")")
-    release = time_of(release_cycle - 0.6) + rising
-    lines.append(f"ven en_src 0 pwl(0 0 {release:.6e} 0 {release + edge:.6e} {{{vdd_name}}})")
-    bits = {name: [(0.0, value)] for name, value in zip(WORD_BITS, word_of(first_ratio))}
-    for cycle, ratio in changes:
+
+    enable = [(0.0, 0)]
+    for index, release in enumerate(releases):
+        at = time_of(release - 0.6) + rising
+        enable += [(at, 0), (at + edge, 1)]
+        if index < len(holds):
+            at = time_of(holds[index]) + falling
+            enable += [(at, 1), (at + edge, 0)]
+    lines.append("ven en_src 0 pwl(" + " ".join(f"{t:.6e} {{{value}*{vdd_name}}}" for t, value in enable) + ")")
+
+    bits = {name: [(0.0, value)] for name, value in zip(WORD_BITS, word_of(segments[0][0]))}
+    for cycle, ratio in moves:
         for name, value in zip(WORD_BITS, word_of(ratio)):
             if value != bits[name][-1][1]:
                 at = time_of(cycle) + (rising if value else falling)
@@ -314,7 +412,7 @@ def deck_sources(divisions, release_cycle, first_ratio, lead, edge, vdd_name="vd
     for name, points in bits.items():
         text = " ".join(f"{t:.6e} {{{value}*{vdd_name}}}" for t, value in points)
         lines.append(f"v{name} {name}_src 0 pwl({text})")
-    return lines, time_of(stop_cycle), edges, time_of
+    return lines, time_of(stop_cycle), plans, time_of
 
 
 PAIRS = (12, 13, 14, 15)
@@ -352,10 +450,9 @@ def bench_runs(fast, aperture):
     return runs
 
 
-def timing_divisions(fast, slow):
-    """The timing run after a first division of 12: 13 and 12 for the delays, 31 and 16 at the fast clock,
-    then two divisions of 16 at the slow clock for the power, each change in the middle of a division."""
-    return [(13, 6.5, fast), (12, 6.5, fast), (31, 6.5, fast), (16, 15.5, fast), (16, 8, slow), (16, 8, slow)]
+def timing_divisions(fast):
+    """The timing run after a first division of 12: 13 and 12, each change in the middle of a division."""
+    return [(13, 6.5, fast), (12, 6.5, fast)]
 
 
 def missing_aperture_changes(divisions):

@@ -13,19 +13,20 @@ from pathlib import Path
 
 import numpy as np
 
-from cadfrac import slots
 from cadfrac.edges import WaveformError, crossings, read_wrdata
 from cadfrac.measure_mmd import (WORD_BITS, aperture_probes, aperture_trials, bench_runs, check_run, deck_sources,
-                                 missing_aperture_changes, placement_errors, plan, register_aperture, register_delays,
-                                 register_edges_for, summarize, supply_power, timing_divisions)
+                                 missing_aperture_changes, placement_errors, register_aperture, register_delays,
+                                 register_edges_for, summarize, timing_divisions, toggle_split)
 
 MARGIN = 1.25
-SLOW_CLOCK = 0.8e9
 EDGE = 100e-12
 RING_STOP = 14e-9
 RING_START_EDGES = 2
 STEPS_PER_CYCLE = 50
 RELEASE = 9
+
+# The eight divider segments run as two decks of four, one ngspice each.
+DIVIDER_DECKS = 2
 
 # Lead of the word sources in the timing run only. The divider runs take the leads that the timing run
 # measures for rising and falling bits, so their changes reach the pins where the plan places them
@@ -202,13 +203,12 @@ def divider_deck(header, netlist, title, sources, stop, fast, output):
     step = 1 / (STEPS_PER_CYCLE * fast)
     word_buffers = "\n".join(f"r{name} {name}_src {name}_in 50\nxb{name} {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"
                              for name in WORD_BITS)
-    saved = f"v(clk) v(fb) v(div_en) v(xdut.m0) {' '.join(f'v({name})' for name in WORD_BITS)} i(vmmd) v(vddm)"
+    saved = f"v(clk) v(fb) v(div_en) v(div_toggle) v(xdut.m0) {' '.join(f'v({name})' for name in WORD_BITS)}"
     return f"""* cadfrac mmd bench: {title}
 .include "{header}"
 .include "{netlist}"
 
 vsupply vdd 0 {{vdd}}
-vmmd vddm 0 {{vdd}}
 
 * clock: a differential 50 ohm source with 100 ps edges into divbuf, as the ring drives it
 * Phase (in cycles) and edge time over period are voltages, so one source steps between clock rates
@@ -229,7 +229,7 @@ ren en_src en_in 50
 xben en_in 0 0 vdd vdd div_en sky130_fd_sc_hd__buf_2
 {word_buffers}
 
-xdut clk p0 p1 p2 p3 ext div_en fb div_toggle vddm 0 mmd
+xdut clk p0 p1 p2 p3 ext div_en fb div_toggle vdd 0 mmd
 
 * loads: the PFD's input flop and the logic's buffer
 xpfd fb vdd vdd 0 0 vdd vdd fbq sky130_fd_sc_hd__dfrtp_1
@@ -256,19 +256,19 @@ def edges_of(waves, name, vdd):
 
 
 def timing_run(folder, header, netlist, fast, vdd):
-    """Delays from the sources to the register edge and to the pins at the fast clock, 31 and 16 at the fast
-    clock, and the supply power over a division of 16 at the slow clock, after a first one settles the step.
+    """Delays from the sources to the register edge and to the pins at the fast clock, from divisions of 13
+    and 12.
 
     Returns the leads (rising and falling bits) that put a change on the pins where the plan places it
-    relative to the register edge, the delay from the clock source to the register edge, the power and the
-    waveforms, for their divisions to be checked once the aperture is known.
+    relative to the register edge, the delay from the clock source to the register edge and the waveforms,
+    for their divisions to be checked once the aperture is known.
     """
-    divisions = timing_divisions(fast, SLOW_CLOCK)
-    sources, stop, edges, time_of = deck_sources(divisions, release_cycle=RELEASE, first_ratio=12, lead=LEAD, edge=EDGE)
-    _, changes, _ = plan(divisions, release_cycle=RELEASE, first_ratio=12)
+    sources, stop, plans, time_of = deck_sources([(12, timing_divisions(fast))], release_cycle=RELEASE, lead=LEAD,
+                                                 edge=EDGE)
+    edges, changes = plans[0]
     folder.mkdir(exist_ok=True)
-    waves = simulate(folder, "timing", divider_deck(header, netlist, "delays to m0 and the pins, 31 and 16, and "
-                                                     "power at 800 MHz", sources, stop, fast, "timing.txt"), "timing.txt")
+    waves = simulate(folder, "timing", divider_deck(header, netlist, "delays to m0 and the pins, 13 and 12", sources,
+                                                    stop, fast, "timing.txt"), "timing.txt")
     release = edges_of(waves, "div_en", vdd)
     fb = edges_of(waves, "fb", vdd)
     pin = edges_of(waves, "p0", vdd)
@@ -278,52 +278,49 @@ def timing_run(folder, header, netlist, fast, vdd):
     fb = fb[fb > release[0]]
     if fb.size != len(edges):
         raise WaveformError(f"the timing run gave {fb.size} fb edges where the plan has {len(edges)}")
-    for name in ("i(vmmd)", "vddm", "xdut.m0"):
-        if name not in waves:
-            raise WaveformError(f"no vector {name} in the timing run")
+    if "xdut.m0" not in waves:
+        raise WaveformError("no vector xdut.m0 in the timing run")
     register, rise = register_delays(fb[:2], edges_of(waves, "xdut.m0", vdd), pin[0],
                                      [time_of(edge) for edge in edges[:2]], time_of(changes[0][0]) + LEAD, 1 / fast)
     _, fall = register_delays(fb[:2], edges_of(waves, "xdut.m0", vdd), pin_falls[0],
                               [time_of(edge) for edge in edges[:2]], time_of(changes[1][0]) + LEAD, 1 / fast)
-    power = supply_power(waves["time"], waves["i(vmmd)"], waves["vddm"], fb[-2], fb[-1])
     waves["m0"] = waves["xdut.m0"]
-    return (register - rise, register - fall), register, power, waves
+    return (register - rise, register - fall), register, waves
 
 
-def divider_run(folder, header, netlist, name, first, divisions, fast, lead, register, aperture, vdd):
-    """One divider run: its divisions checked against the aperture, the fb edges seen with div_en low, the
-    delays from clk to fb and from fb to the register edge, and the placement error of each change."""
-    sources, stop, edges, time_of = deck_sources(divisions, release_cycle=RELEASE, first_ratio=first, lead=lead,
-                                                 edge=EDGE, tail=4)
-    _, changes, _ = plan(divisions, release_cycle=RELEASE, first_ratio=first)
+def divider_run(folder, header, netlist, name, segments, fast, lead, register, aperture, vdd):
+    """One divider deck of several segments, the divider held between them: its divisions checked against
+    the aperture, and the placement error of each change."""
+    sources, stop, plans, time_of = deck_sources(segments, release_cycle=RELEASE, lead=lead, edge=EDGE, tail=4)
     folder.mkdir(exist_ok=True)
-    ratios = " ".join(str(ratio) for ratio, _, _ in divisions)
-    waves = simulate(folder, name, divider_deck(header, netlist, f"divisions {first} {ratios}", sources, stop, fast,
-                                                f"{name}.txt"), f"{name}.txt")
+    title = "; ".join(f"divisions {first} {' '.join(str(ratio) for ratio, _, _ in divisions)}"
+                      for first, divisions in segments)
+    waves = simulate(folder, name, divider_deck(header, netlist, title, sources, stop, fast, f"{name}.txt"),
+                     f"{name}.txt")
     for signal in ("xdut.m0",) + WORD_BITS:
         if signal not in waves:
             raise WaveformError(f"no vector {signal} in {name}'s waveform file")
     waves["m0"] = waves["xdut.m0"]
-    checked, held, delay, after_fb = check_run(waves, vdd, aperture)
-    release = edges_of(waves, "div_en", vdd)[0]
-    fb = edges_of(waves, "fb", vdd)
-    fb = fb[fb >= release]
-    measured = register_edges_for(fb[:-1], edges_of(waves, "m0", vdd), 1 / fast)
+    checked = check_run(waves, vdd, aperture)
+    if len(checked.fb) != len(segments):
+        raise WaveformError(f"{name}: div_en rose {len(checked.fb)} times for {len(segments)} segments")
     pins = np.concatenate([crossings(waves["time"], waves[bit], vdd / 2, edge, vdd / 10)
                            for bit in WORD_BITS for edge in ("rise", "fall")])
-    errors = placement_errors([time_of(cycle) + register for cycle, _ in changes], pins,
-                              [time_of(edge) + register for edge in edges[:fb.size - 1]], measured, 0.2 / fast)
-    return checked, held, delay, after_fb, errors
+    register_clock = edges_of(waves, "m0", vdd)
+    errors = []
+    for fb, (edges, changes) in zip(checked.fb, plans):
+        measured = register_edges_for(fb[:-1], register_clock, 1 / fast)
+        errors.append(placement_errors([time_of(cycle) + register for cycle, _ in changes], pins,
+                                       [time_of(edge) + register for edge in edges[:fb.size - 1]], measured,
+                                       0.2 / fast))
+    return checked, np.concatenate(errors)
 
 
 def simulate(folder, name, text, output):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
-    try:
-        with slots.slot(), log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    except slots.SlotError as error:
-        raise BenchError(f"{name}.sp: {error}") from None
+    with log.open("w") as stream:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     if done.returncode != 0 or not (folder / output).is_file():
         tail = "\n".join(log.read_text(errors="replace").strip().split("\n")[-15:])
         raise BenchError(f"ngspice failed on {name}.sp (exit {done.returncode}); see {log}\n{tail}")
@@ -346,23 +343,26 @@ def main():
         with ThreadPoolExecutor(2) as pool:
             timing = pool.submit(timing_run, folder / "timing", header, netlist, fast, vdd)
             found = pool.submit(measure_aperture, folder / "aperture", header, netlist, fast, vdd)
-            lead, register, power, timing_waves = timing.result()
+            lead, register, timing_waves = timing.result()
             aperture, mixed, tried = found.result()
         timed = check_run(timing_waves, vdd, aperture)
 
-        runs = bench_runs(fast, aperture)
-        with ThreadPoolExecutor(2) as pool:
+        segments = bench_runs(fast, aperture)
+        decks = [segments[index::DIVIDER_DECKS] for index in range(DIVIDER_DECKS)]
+        with ThreadPoolExecutor(DIVIDER_DECKS) as pool:
             results = list(pool.map(lambda item: divider_run(folder / f"divider{item[0]}", header, netlist,
-                                                             f"divider{item[0]}", *item[1], fast, lead, register,
-                                                             aperture, vdd), enumerate(runs)))
-        divisions = timed[0] + [division for result in results for division in result[0]]
+                                                             f"divider{item[0]}", item[1], fast, lead, register,
+                                                             aperture, vdd), enumerate(decks)))
+        runs = [timed] + [checked for checked, _ in results]
+        divisions = [division for checked in runs for division in checked.divisions]
         missing = missing_aperture_changes(divisions)
         if missing:
             raise WaveformError(f"no word change fell inside the aperture for {', '.join(missing)}")
-        placement = max(float(np.max(np.abs(result[4]))) for result in results)
+        placement = max(float(np.max(np.abs(errors))) for _, errors in results)
         if placement > 0.25 * (aperture[1] - aperture[0]):
             raise WaveformError(f"a word change landed {placement * 1e12:.0f} ps from where the plan placed it, "
                                 "more than a quarter of the aperture")
+        toggle_low, toggle_high, split = toggle_split([sample for checked in runs for sample in checked.toggles])
     except (BenchError, WaveformError, ValueError) as error:
         sys.exit(f"mmd bench: {error}")
 
@@ -371,7 +371,13 @@ def main():
             print(f"division at {start * 1e9:.3f} ns: {count} clocks, allowed {allowed}, {clock / 1e9:.3f} GHz",
                   file=sys.stderr)
 
-    errors, checked, fastest = summarize(divisions)
+    by_count = {}
+    for division_count, _, delay in (sample for checked in runs for sample in checked.toggles):
+        by_count.setdefault(division_count, []).append(delay)
+    print("fb delay by count: " + ", ".join(f"{division_count}: {np.mean(delays) * 1e12:.1f} ps"
+                                            for division_count, delays in sorted(by_count.items())), file=sys.stderr)
+
+    errors, count, fastest = summarize(divisions)
     print(f"ring_top_ghz = {ring / 1e9:.4f}")
     print(f"clock_ghz = {fast / 1e9:.4f}")
     print(f"aperture_ps = {(aperture[1] - aperture[0]) * 1e12:.1f}")
@@ -381,15 +387,17 @@ def main():
     print(f"register_mixed_words = {mixed}")
     print(f"register_lead_rise_ps = {lead[0] * 1e12:.1f}")
     print(f"register_lead_fall_ps = {lead[1] * 1e12:.1f}")
-    print(f"register_after_fb_ps = {np.median([result[3] for result in results]) * 1e12:.1f}")
+    print(f"register_after_fb_ps = {np.median([checked.after_fb for checked, _ in results]) * 1e12:.1f}")
     print(f"ratio_errors = {errors}")
-    print(f"divisions_checked = {checked}")
+    print(f"divisions_checked = {count}")
     print(f"changes_in_aperture = {sum(division[4] for division in divisions)}")
     print(f"placement_error_ps = {placement * 1e12:.1f}")
     print(f"fmax_checked_ghz = {fastest / 1e9:.4f}")
-    print(f"fb_edges_held = {timed[1] + sum(result[1] for result in results)}")
-    print(f"fb_delay_ps = {np.median([result[2] for result in results]) * 1e12:.1f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"fb_edges_held = {sum(checked.held for checked in runs)}")
+    print(f"fb_delay_ps = {np.median([checked.delay for checked, _ in results]) * 1e12:.1f}")
+    print(f"fb_delay_toggle0_ps = {toggle_low * 1e12:.1f}")
+    print(f"fb_delay_toggle1_ps = {toggle_high * 1e12:.1f}")
+    print(f"fb_delay_split_ps = {split * 1e12:.1f}")
     print(f"wall_time_min = {(time.monotonic() - started) / 60:.2f}")
 
 

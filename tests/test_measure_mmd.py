@@ -8,9 +8,10 @@ import pytest
 
 from cadfrac import mmd_bench
 from cadfrac.edges import WaveformError
-from cadfrac.measure_mmd import (aperture_probes, aperture_trials, bench_runs, candidate_words, check_divisions,
-                                 check_run, deck_sources, missing_aperture_changes, placement_errors, plan, ratio_of, register_aperture,
-                                 register_delays, register_edges_for, summarize, supply_power, timing_divisions,
+from cadfrac.measure_mmd import (HOLD_CYCLES, aperture_probes, aperture_trials, bench_runs, candidate_words,
+                                 check_divisions, check_run, deck_sources, enabled_spans, fb_toggle_split,
+                                 missing_aperture_changes, placement_errors, plan, ratio_of, register_aperture,
+                                 register_delays, register_edges_for, summarize, timing_divisions, toggle_split,
                                  word_of)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -156,47 +157,146 @@ def level(time, changes, first):
     return VDD * state
 
 
-def synthetic_run(ratios, period=0.8e-9, delay=0.2e-9, enable=4.8e-9, change_after=-0.5e-9, register=0.25e-9):
-    """Clock, fb, register clock and word pins for divisions of the given ratios starting after enable. Each
-    word changes change_after the register edge of the division before it."""
-    time = np.arange(0, enable + period * (sum(ratios) + 4), 5e-12)
+def synthetic_run(ratios, period=0.8e-9, delay=0.2e-9, enable=4.8e-9, change_after=-0.5e-9, register=0.25e-9,
+                  split=0.0, hold=None):
+    """Clock, fb, register clock, toggle and word pins for divisions of the given ratios starting after enable.
+    Each word changes change_after the register edge of the division before it, and fb comes split later
+    while div_toggle is high. With hold = (index, cycles), div_en drops after the division before ratios[index]
+    for that many cycles, and the divider starts again from its release."""
+    pulses = [ratios[:hold[0]], ratios[hold[0]:]] if hold else [ratios]
+    releases, starts, states, owners = [enable], [], [], []
+    for number, pulse in enumerate(pulses):
+        if number:
+            releases.append(starts[-1] + (hold[1] + 2) * period)
+        edges = releases[-1] + 2 * period + period * np.concatenate([[0], np.cumsum(pulse)])
+        starts += list(edges)
+        states += [index % 2 for index in range(edges.size)]
+        owners += list(pulse) + [None]
+    starts, states = np.array(starts), np.array(states)
+    fb = starts + delay + split * states
+    time = np.arange(0, fb[-1] + 4 * period, 5e-12)
     clocks = np.arange(0, time[-1], period)
-    first = enable + 2 * period
-    fb = first + delay + period * np.concatenate([[0], np.cumsum(ratios)])
     waves = {"time": time, "clk": square(time, clocks, period / 2), "fb": square(time, fb, period),
              "m0": square(time, fb + register, period)}
-    waves["div_en"] = square(time, [enable], time[-1])
-    words = [word_of(ratio) for ratio in ratios]
+    toggle = np.zeros_like(time)
+    for edge, state in zip(fb, states):
+        toggle = np.where(time >= edge + register + 0.1e-9, VDD * (1 - state), toggle)
+    enable_wave = np.zeros_like(time)
+    for number, release in enumerate(releases):
+        stop = fb[len(pulses[0])] + 2 * period if number == 0 and hold else time[-1]
+        enable_wave += square(time, [release], stop - release)
+        toggle = np.where((time > stop) & (time < stop + (hold[1] if hold else 0) * period), 0, toggle)
+    waves["div_toggle"], waves["div_en"] = toggle, enable_wave
+    divisions = [(edge, ratio) for edge, ratio in zip(fb, owners) if ratio is not None]
     for bit, name in enumerate(("p0", "p1", "p2", "p3", "ext")):
-        changes = [fb[index] + register + change_after for index in range(1, len(words))
-                   if words[index][bit] != words[index - 1][bit]]
-        waves[name] = level(time, changes, words[0][bit])
+        changes = [edge + register + change_after for (edge, ratio), (_, before) in zip(divisions[1:], divisions)
+                   if word_of(ratio)[bit] != word_of(before)[bit]]
+        waves[name] = level(time, changes, word_of(ratios[0])[bit])
     return waves
 
 
 def test_run_known_answer():
     ratios = [12, 13, 12, 13, 15, 16, 15]
-    divisions, held, delay, register = check_run(synthetic_run(ratios), VDD, APERTURE)
-    assert [division[1] for division in divisions] == ratios
-    assert all(division[1] in division[2] for division in divisions)
-    assert not any(division[4] for division in divisions)
-    assert held == 0
-    assert delay == pytest.approx(0.2e-9, abs=20e-12)
-    assert register == pytest.approx(0.25e-9, abs=5e-12)
-    assert divisions[0][3] == pytest.approx(1.25e9, rel=1e-3)
+    checked = check_run(synthetic_run(ratios), VDD, APERTURE)
+    assert [division[1] for division in checked.divisions] == ratios
+    assert all(division[1] in division[2] for division in checked.divisions)
+    assert not any(division[4] for division in checked.divisions)
+    assert checked.held == 0
+    assert checked.delay == pytest.approx(0.2e-9, abs=20e-12)
+    assert checked.after_fb == pytest.approx(0.25e-9, abs=5e-12)
+    assert checked.divisions[0][3] == pytest.approx(1.25e9, rel=1e-3)
+    assert len(checked.fb) == 1 and checked.fb[0].size == len(ratios) + 1
 
 
 def test_run_catches_a_late_word():
     waves = synthetic_run([12, 13, 12, 13], change_after=0.3e-9)
-    divisions, _, _, _ = check_run(waves, VDD, APERTURE)
-    assert sum(division[1] not in division[2] for division in divisions) >= 2
+    checked = check_run(waves, VDD, APERTURE)
+    assert sum(division[1] not in division[2] for division in checked.divisions) >= 2
 
 
 def test_run_accepts_a_change_inside_the_aperture():
     waves = synthetic_run([12, 13, 12, 13], change_after=-50e-12)
-    divisions, _, _, _ = check_run(waves, VDD, APERTURE)
-    assert all(division[1] in division[2] for division in divisions)
-    assert sum(division[4] for division in divisions) == 3
+    checked = check_run(waves, VDD, APERTURE)
+    assert all(division[1] in division[2] for division in checked.divisions)
+    assert sum(division[4] for division in checked.divisions) == 3
+
+
+def test_run_with_a_hold_checks_each_pulse_alone():
+    ratios = [12, 13, 13, 12, 12]
+    waves = synthetic_run(ratios, hold=(2, 5))
+    checked = check_run(waves, VDD, APERTURE)
+    assert [edges.size for edges in checked.fb] == [3, 4]
+    assert [division[1] for division in checked.divisions] == ratios
+    assert checked.held == 0
+    assert summarize(checked.divisions)[0] == 0
+
+
+def test_toggle_samples_follow_the_toggle_flop():
+    ratios = [12, 12, 13, 13, 12, 12]
+    checked = check_run(synthetic_run(ratios, split=7e-12), VDD, APERTURE)
+    assert [state for _, state, _ in checked.toggles] == [1, 0, 1, 0, 1, 0]
+    low, high, split = toggle_split(checked.toggles)
+    assert split == pytest.approx(7e-12, abs=0.5e-12)
+    assert low == pytest.approx(0.2e-9, abs=1e-12)
+
+
+def test_toggle_split_compares_within_each_count():
+    samples = [(12, 0, 200e-12), (12, 1, 207e-12), (13, 0, 210e-12), (13, 1, 217e-12), (13, 1, 217e-12),
+               (16, 1, 300e-12)]
+    low, high, split = toggle_split(samples)
+    assert (low, high, split) == pytest.approx((205e-12, 212e-12, 7e-12))
+    swapped = [(count, 1 - state, delay) for count, state, delay in samples]
+    assert toggle_split(swapped)[2] == pytest.approx(-7e-12)
+    with pytest.raises(WaveformError):
+        toggle_split([(12, 0, 200e-12), (13, 1, 207e-12)])
+    with pytest.raises(WaveformError):
+        toggle_split([(12, 0, 200e-12), (12, 2, 207e-12)])
+
+
+def write_wrdata(path, waves, names):
+    rows = np.column_stack([waves["time"]] + [waves[name] for name in names])
+    text = "time " + " ".join(f"v({name})" for name in names) + "\n"
+    path.write_text(text + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+
+
+HELD = ("clk", "fb", "div_en", "div_toggle")
+
+
+def test_fb_toggle_split_from_a_file(tmp_path):
+    waves = synthetic_run([12] * 5, split=6e-12)
+    write_wrdata(tmp_path / "held.txt", waves, HELD)
+    low, high, split = fb_toggle_split(tmp_path / "held.txt", VDD)
+    assert split == pytest.approx(6e-12, abs=0.5e-12)
+    assert low == pytest.approx(0.2e-9, abs=1e-12)
+    waves["div_toggle"] = VDD - waves["div_toggle"]
+    write_wrdata(tmp_path / "swapped.txt", waves, HELD)
+    assert fb_toggle_split(tmp_path / "swapped.txt", VDD)[2] == pytest.approx(-6e-12, abs=0.5e-12)
+
+
+def test_fb_toggle_split_fails_on_a_bad_file(tmp_path):
+    with pytest.raises(WaveformError):
+        fb_toggle_split(tmp_path / "absent.txt", VDD)
+    waves = synthetic_run([12] * 5, split=6e-12)
+    write_wrdata(tmp_path / "held.txt", waves, HELD)
+    text = (tmp_path / "held.txt").read_text().split("\n")
+    text[40] = text[40].replace("e", "x", 1)
+    (tmp_path / "garbled.txt").write_text("\n".join(text))
+    with pytest.raises(WaveformError):
+        fb_toggle_split(tmp_path / "garbled.txt", VDD)
+    write_wrdata(tmp_path / "short.txt", waves, HELD[:3])
+    with pytest.raises(WaveformError, match="div_toggle"):
+        fb_toggle_split(tmp_path / "short.txt", VDD)
+    waves = synthetic_run([12] * 5, hold=(2, 5))
+    write_wrdata(tmp_path / "twice.txt", waves, HELD)
+    with pytest.raises(WaveformError, match="once"):
+        fb_toggle_split(tmp_path / "twice.txt", VDD)
+
+
+def test_enable_must_fall_between_rises():
+    time = np.arange(0, 10e-9, 5e-12)
+    assert enabled_spans(time, square(time, [1e-9], 10e-9), VDD) == [(pytest.approx(1e-9, abs=1e-11), np.inf)]
+    with pytest.raises(WaveformError):
+        enabled_spans(time, np.zeros_like(time), VDD)
 
 
 def test_run_without_a_vector_raises():
@@ -358,15 +458,6 @@ def test_probes_need_a_bracket_and_a_trial_for_each_offset():
 
 # bench plan and runner
 
-def test_supply_power():
-    time = np.linspace(0, 10e-9, 101)
-    current = np.where(time < 5e-9, -1e-3, -3e-3)
-    assert supply_power(time, current, np.full_like(time, VDD), 0, 4e-9) == pytest.approx(1.8e-3)
-    assert supply_power(time, current, np.full_like(time, VDD), 6e-9, 10e-9) == pytest.approx(5.4e-3)
-    with pytest.raises(WaveformError):
-        supply_power(time, current, np.full_like(time, VDD), 20e-9, 30e-9)
-
-
 def test_plan_places_changes():
     edges, changes, steps = plan([(13, 0.5, 1e9), (12, 11.5, 1e9), (13, 3.5, 2e9)], release_cycle=9, first_ratio=12)
     assert edges == [21, 34, 46, 59]
@@ -386,16 +477,36 @@ def test_plan_takes_a_change_just_before_an_edge_for_the_edge_after():
         plan([(13, 11.95, 1e9), (12, -0.1, 1e9)], release_cycle=9, first_ratio=12)
 
 
-def test_sources_lead_rising_and_falling_bits_by_their_own_times():
-    divisions = [(13, 6.5, 1e9), (12, 6.5, 1e9)]
-    lines, _, _, time_of = deck_sources(divisions, release_cycle=9, first_ratio=12, lead=(0.4e-9, 0.3e-9), edge=100e-12)
-    source = next(line for line in lines if line.startswith("vp0 "))
+def source_times(lines, name):
+    source = next(line for line in lines if line.startswith(f"v{name} "))
     words = source[source.index("(") + 1:source.rindex(")")].split()
-    times = [float(word) for word in words[0::2]]
-    assert times[1:] == pytest.approx([time_of(15.5) + 0.4e-9, time_of(15.5) + 0.5e-9,
-                                       time_of(27.5) + 0.3e-9, time_of(27.5) + 0.4e-9])
-    same = deck_sources(divisions, release_cycle=9, first_ratio=12, lead=0.4e-9, edge=100e-12)[0]
-    assert same == deck_sources(divisions, release_cycle=9, first_ratio=12, lead=(0.4e-9, 0.4e-9), edge=100e-12)[0]
+    return [float(word) for word in words[0::2]]
+
+
+def test_sources_lead_rising_and_falling_bits_by_their_own_times():
+    segment = (12, [(13, 6.5, 1e9), (12, 6.5, 1e9)])
+    lines, _, _, time_of = deck_sources([segment], release_cycle=9, lead=(0.4e-9, 0.3e-9), edge=100e-12)
+    assert source_times(lines, "p0")[1:] == pytest.approx([time_of(15.5) + 0.4e-9, time_of(15.5) + 0.5e-9,
+                                                            time_of(27.5) + 0.3e-9, time_of(27.5) + 0.4e-9])
+    same = deck_sources([segment], release_cycle=9, lead=0.4e-9, edge=100e-12)[0]
+    assert same == deck_sources([segment], release_cycle=9, lead=(0.4e-9, 0.4e-9), edge=100e-12)[0]
+
+
+def test_segments_are_held_apart_and_each_released_like_a_run():
+    first = (12, [(13, 6.5, 1e9), (12, 6.5, 1e9)])
+    second = (14, [(15, 7.5, 1e9)])
+    lines, stop, plans, time_of = deck_sources([first, second], release_cycle=9, lead=0.2e-9, edge=100e-12)
+    assert plans[0] == plan(first[1], release_cycle=9, first_ratio=12)[:2]
+    release = plans[0][0][-1] + HOLD_CYCLES
+    assert plans[1] == plan(second[1], release_cycle=release, first_ratio=14)[:2]
+    assert stop == pytest.approx(time_of(plans[1][0][-1] + 2))
+    enable = source_times(lines, "en")
+    assert enable[1:] == pytest.approx([time_of(8.4) + 0.2e-9, time_of(8.4) + 0.3e-9,
+                                        time_of(48.5) + 0.2e-9, time_of(48.5) + 0.3e-9,
+                                        time_of(release - 0.6) + 0.2e-9, time_of(release - 0.6) + 0.3e-9])
+    # 12 to 14 flips p1 while the divider is held, then 14 to 15 flips p0 in the second segment
+    assert source_times(lines, "p1")[1] == pytest.approx(time_of(50.5) + 0.2e-9)
+    assert source_times(lines, "p0")[-2] == pytest.approx(time_of(release + 14 + 7.5 - 14) + 0.2e-9)
 
 
 FAST, WINDOW = 1.6e9, (-270e-12, -126e-12)
@@ -467,10 +578,10 @@ def test_a_change_after_the_aperture_meets_an_edge_with_nothing_to_load():
         assert afters == 1
 
 
-def test_timing_run_takes_31_and_16_and_then_the_slow_clock():
-    divisions = timing_divisions(1.6e9, 0.8e9)
-    assert [ratio for ratio, _, _ in divisions] == [13, 12, 31, 16, 16, 16]
-    assert [frequency for _, _, frequency in divisions] == [1.6e9] * 4 + [0.8e9] * 2
+def test_timing_run_changes_p0_both_ways_in_mid_division():
+    divisions = timing_divisions(1.6e9)
+    assert [ratio for ratio, _, _ in divisions] == [13, 12]
+    assert [frequency for _, _, frequency in divisions] == [1.6e9] * 2
     edges, changes, steps = plan(divisions, release_cycle=9, first_ratio=12)
     for cycle, _ in changes:
         assert min(abs(edge - cycle) for edge in edges) > 5

@@ -145,3 +145,47 @@ def test_held_word_restarts_the_divider_in_phase(nint, frac):
     errors = [error for _, error in plant.errors]
     assert len(errors) >= 4
     assert max(abs(error) for error in errors) < 6e-12
+
+
+def locked_errors(params, nint, frac, cycles=500):
+    """(phase error, toggle state through the division that fb ended) of every decision after the first 300
+    cycles of a closed loop."""
+    result = cal.calibrate(params, nint, frac)
+    plant = Plant(params)
+    model = cal.Accumulator(nint, frac, gain=result.gain)
+    base = dict(band=result.band, trim=result.trim, span=result.span, vtap=result.tap, vco_en=1)
+    for _ in range(25):
+        plant.step(Drive(preset=1, ladder_en=1, **base))
+    sense, found = None, []
+    for k in range(cycles):
+        model.edge(sense.early if sense else 0)
+        p, ext = cal.mmd_word(model.ratio)
+        closed = int(k >= 2)
+        sense = plant.step(Drive(p=p, ext=ext, code=model.code, cp_en=closed, pfd_en=closed, div_en=1,
+                                 preset=1 - closed, ladder_en=1 - closed, **base))
+        if k >= 300 and plant.error is not None:
+            found.append((plant.error, 1 - sense.div_toggle))
+    return found
+
+
+@pytest.mark.parametrize("split", [8e-12, -8e-12, 0.0])
+def test_toggle_split_shows_at_half_the_reference_rate(split):
+    params = LoopParams.nominal()
+    params.fb_toggle_split = split
+    found = locked_errors(params, 16, 0)
+    assert len(found) > 150
+    high = [error for error, state in found if state == 1]
+    low = [error for error, state in found if state == 0]
+    assert sum(high) / len(high) - sum(low) / len(low) == pytest.approx(split, abs=0.4e-12)
+    # consecutive errors step by the split, one way and then the other
+    steps = [later - earlier for (earlier, _), (later, _) in zip(found, found[1:])]
+    assert max(abs(abs(step) - abs(split)) for step in steps) < 0.5e-12
+
+
+def test_toggle_split_rides_on_the_fractional_residue():
+    params = LoopParams.nominal()
+    params.fb_toggle_split = 6e-12
+    found = locked_errors(params, 12, 24248)
+    high = [error for error, state in found if state == 1]
+    low = [error for error, state in found if state == 0]
+    assert sum(high) / len(high) - sum(low) / len(low) == pytest.approx(6e-12, abs=1.5e-12)

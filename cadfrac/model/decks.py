@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from cadfrac.model.calibration import mmd_word
 from cadfrac.model.spice import bits, instance
 
 WINDOW = (0.2, 0.7)
@@ -708,3 +709,51 @@ def _dtc_idle_nets(netlist_text):
     nets.update(bits("code", 8, 0))
     nets.update(bits("span", span_bits(netlist_text), 0))
     return nets
+
+
+# fb's delay against the divider's toggle flop
+
+FB_TOGGLE_RELEASE = 5
+
+
+def fb_toggle(header, netlist, netlist_text, vdd, frequency, ratio=12, divisions=2):
+    """The MMD clocked through divbuf at frequency with its word held at ratio, for divisions divisions after
+    the first, with fb and div_toggle loaded as in the mmd bench. Writes fb_toggle.txt with clk, fb, div_en
+    and div_toggle."""
+    period = 1 / frequency
+    p, ext = mmd_word(ratio)
+    word = dict(bits("p", 4, p), ext="vdd" if ext else "0")
+    release = (FB_TOGGLE_RELEASE - 0.6) * period
+    stop = (FB_TOGGLE_RELEASE + ratio * (divisions + 1) + 1) * period
+    step = period / 50
+    deck = _head("cadfrac model bench: fb delay against the toggle flop", header, netlist, klu=True)
+    deck += f"""
+vsupply vdd 0 {vdd}
+
+* differential clock into divbuf through 50 ohm
+vclkp clkp_src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - 100e-12:.6e} {period:.6e})
+vclkn clkn_src 0 pulse({vdd} 0 0 {EDGE} {EDGE} {period / 2 - 100e-12:.6e} {period:.6e})
+rclkp clkp_src clkp 50
+rclkn clkn_src clkn 50
+{instance("xdivbuf", "divbuf", netlist_text, {"in": "clkp", "inb": "clkn", "en": "vdd", "out": "clk", "vdd": "vdd", "vss": "0"})}
+
+ven en_src 0 pwl(0 0 {release:.6e} 0 {release + 100e-12:.6e} {vdd})
+ren en_src en_in 50
+xen en_in 0 0 vdd vdd div_en sky130_fd_sc_hd__buf_2
+{instance("xmmd", "mmd", netlist_text, dict(word, clk="clk", div_en="div_en", fb="fb", div_toggle="div_toggle", vdd="vdd", vss="0"))}
+
+* the detector's input flop and the logic's buffer
+xfb_load fb vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1
+xtoggle_load div_toggle 0 0 vdd vdd toggle_out sky130_fd_sc_hd__buf_2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save clk fb div_en div_toggle
+tran {step / 4:.4g} {stop:.6e} 0 {step:.4g}
+wrdata fb_toggle.txt v(clk) v(fb) v(div_en) v(div_toggle)
+quit
+.endc
+.end
+"""
+    return deck

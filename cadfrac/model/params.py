@@ -19,7 +19,9 @@ class LoopParams:
     icp_mismatch = (Isink - Isource) / Icp, where the sink is driven by the reference-first output.
     dtc_lsb holds the DTC's step for each span trim, and dtc_inl the deviation of each code's delay
     from the straight line at the span in use (empty for none). leakage is the current that leaves
-    vctrl while the pump is off or balanced.
+    vctrl while the pump is off or balanced. fb_toggle_split is fb's delay with the divider's toggle flop
+    high less its delay with the flop low, the flop's state being the one it holds through the division
+    that fb ends.
     """
 
     vdd: float
@@ -41,6 +43,7 @@ class LoopParams:
     reset_pulse: float = 250e-12
     leakage: float = 0.0
     taps: list[float] = field(default_factory=list)
+    fb_toggle_split: float = 0.0
 
     def __post_init__(self):
         self.check()

@@ -53,6 +53,11 @@ class Plant:
     the first phase error is only the frequency error of one division. stop_divider() freezes fb for the
     loss-of-lock case. A preset with the ladder off is counted in preset_faults. jitter (s rms) adds a
     seeded random error to each division, and errors keeps (reference count, phase error) pairs.
+
+    The detector sees fb later by the toggle split when the toggle flop held the state that the split
+    favours through the division, so an alternating pattern shows at half the reference rate. The ring
+    counts on from the crossing itself. Unlike the MMD, the plant does not clear the toggle state when
+    the divider restarts.
     """
 
     def __init__(self, params: LoopParams, vctrl=None, jitter=0.0, seed=1):
@@ -71,6 +76,7 @@ class Plant:
         self.early = 0
         self.inwin = 0
         self.toggle = 0
+        self.fb_due = None
         self.ref_count = 0
         self.errors = []
         self.error = None
@@ -159,7 +165,8 @@ class Plant:
         return high if abs(miss) >= 1e-9 else guess
 
     def _run(self, until):
-        """Advance to time until, handling every fb edge and the pump's reset pulse."""
+        """Advance to time until, handling every fb edge, its arrival at the detector and the pump's reset
+        pulse."""
         while self.time < until - 1e-18:
             span = until - self.time
             current = self._current()
@@ -168,19 +175,26 @@ class Plant:
                 span = min(span, self.reset_end - self.time)
                 icp = self.params.icp(self.drive.trim) if self.drive.cp_en else 0.0
                 current = -icp * self.params.icp_mismatch - self.params.leakage
+            if self.fb_due is not None:
+                span = min(span, max(self.fb_due - self.time, 0.0))
             crossing = self._crossing(span, current)
             if crossing is None:
                 cycles = self._advance(span, current)
                 if self.running:
                     self.to_go -= cycles
-                if self.state == 2 and self.time >= self.reset_end - 1e-18:
-                    self.state = 0
+                self._events()
                 continue
             self._advance(crossing, current)
             self.to_go = 0.0
-            if self.state == 2 and self.time >= self.reset_end - 1e-18:
-                self.state = 0
+            self._events()
             self._feedback_edge()
+
+    def _events(self):
+        if self.state == 2 and self.time >= self.reset_end - 1e-18:
+            self.state = 0
+        if self.fb_due is not None and self.time >= self.fb_due - 1e-18:
+            self.fb_due = None
+            self._detector_fb()
 
     # edges
 
@@ -189,7 +203,15 @@ class Plant:
         self.to_go = ratio
         if self.jitter:
             self.to_go += self.random.gauss(0.0, self.jitter) * self.params.frequency(self.vctrl, self.drive.band)
+        split = self.params.fb_toggle_split
+        late = split > 0 and self.toggle == 1 or split < 0 and self.toggle == 0
         self.toggle ^= 1
+        if late:
+            self.fb_due = self.time + abs(split)
+        else:
+            self._detector_fb()
+
+    def _detector_fb(self):
         if not self.drive.pfd_en:
             return
         if self.state > 0:
