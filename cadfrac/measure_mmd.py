@@ -419,14 +419,15 @@ PAIRS = (12, 13, 14, 15)
 
 
 def bench_runs(fast, aperture):
-    """The divider runs of the mmd bench, as (first ratio, divisions) for plan.
+    """The divider segments of the mmd bench, as (first ratio, divisions) for plan.
 
-    There is a run for each pair 12/13 to 15/16 and each direction of its last change, which falls inside
-    the aperture of its register edge, at a quarter or three quarters of the aperture's width. Because the
-    register may take either word there, nothing may follow that change. Before it the run changes the word
-    just before the aperture, just after the aperture's end (which the register must leave for the next
-    edge), half a cycle after the register edge and at a point in the middle of a division, each in both
-    directions over the two runs of a pair. The middle points step across the division from run to run.
+    There is a segment for each pair 12/13 to 15/16 and each direction of its last change, which falls
+    inside the aperture of its register edge, at a quarter or three quarters of the aperture's width.
+    Because the register may take either word there, nothing may follow that change until the divider has
+    been held and released again. Before it the segment changes the word just before the aperture, just
+    after the aperture's end (which the register must leave for the next edge), half a cycle after the
+    register edge and at a point in the middle of a division, each in both directions over the two
+    segments of a pair. The middle points step across the division from segment to segment.
 
     The register edge before a change after the aperture's end loads nothing. With a change pending there,
     the staging flops would take the newer word, which the loop never asks of them, so that edge follows a

@@ -220,6 +220,8 @@ bclkp clkp_src 0 v = {{vdd}} * clockwave(v(phase) - floor(v(phase)), v(fraction)
 bclkn clkn_src 0 v = {{vdd}} * (1 - clockwave(v(phase) - floor(v(phase)), v(fraction)))
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
+* divbuf stays enabled, so the clock runs while div_en is low between segments and the retiming flop
+* can raise the reset. In the core divbuf's enable is div_en (design review C-1).
 xbufen vdd 0 0 vdd vdd buf_en sky130_fd_sc_hd__buf_2
 xdivbuf clkp clkn buf_en clk vdd 0 divbuf
 
