@@ -415,6 +415,58 @@ Pin edges at two speeds
    measures both edges and each bit's source leads by its own, which left 11 ps at ss. The bench fails
    when a change lands more than a quarter of the aperture from its place.
 
+Bench too costly for CI
+   Almost all of the mmd bench's CPU time is ngspice at its fixed step of a fiftieth of a clock period,
+   so the cost follows the simulated time. Two parts of it were read by no row. The timing run went on
+   to a division of 31 and to two divisions of 16 at 800 MHz for a power figure, which the power bench
+   gives anyway, so the timing run now stops after 13 and 12. The eight divider runs each spent 9 cycles
+   before their release and 4 after their last edge, and they now run as four segments in each of two
+   decks. Between segments div_en is low for 4.5 cycles with the clock running, the word moves to the next
+   segment's first one while the divider is held, and each segment starts from its release as a run of its
+   own did. The checked changes, the aperture runs and the step are as before. We ran the old and the new
+   bench back to back at each corner (``/usr/bin/time`` over ``signoff sim``, user and system time of the
+   children), because the same bench moved by up to 20 % with the machine's load of 15 to 25:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - time steps, old
+        - time steps, new
+        - CPU s, old
+        - CPU s, new
+      * - tt
+        - 68,114
+        - 60,747
+        - 513.2
+        - 386.6
+      * - ss
+        - 67,413
+        - 60,688
+        - 422.9
+        - 364.9
+      * - ff
+        - 69,006
+        - 60,769
+        - 499.5
+        - 396.3
+
+   That is 23.9 core-minutes before and 19.1 after for the three corners. ratio_errors stays 0 at
+   every corner, and divisions_checked falls from 54 to 50 because the timing run no longer checks the
+   31 and the 16s. The aperture, the leads and the placement error are unchanged. fb_delay_ps moves by
+   at most 0.6 ps, because it is now the median of two decks rather than of eight runs. power_mw is no
+   longer printed.
+
+fb delay and the toggle flop
+   In the loop bench's transistor run at ff, the phase error showed a pattern at half the reference rate,
+   with fb delays of 167 and 175 ps, and the toggle flop was suspected. That run was not repeated here.
+   The mmd bench now prints fb's delay from the last clk edge of a division against the state that
+   div_toggle holds through the division, compared within each count. On the bench's ideal supply the
+   two states differ by -0.1 ps at tt and ff and by 0.0 ps at ss, while fb's delay differs by about 1.2 ps
+   between odd and even counts (215.6 and 216.8 ps at tt). The model bench's own deck for the split, a
+   held count of 12 at the 13.37 channel's frequency, gives under 0.01 ps at tt and ff. So the MMD on its
+   own does not make the pattern, and its source in the loop is not found yet.
+
 Charge pump and bias
 --------------------
 

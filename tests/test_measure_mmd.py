@@ -300,7 +300,7 @@ def test_enable_must_fall_between_rises():
 
 
 def test_run_without_a_vector_raises():
-    for name in ("ext", "m0"):
+    for name in ("ext", "m0", "div_toggle"):
         waves = synthetic_run([12, 13])
         del waves[name]
         with pytest.raises(WaveformError):
