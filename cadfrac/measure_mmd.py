@@ -350,8 +350,8 @@ def _times(steps):
     return time_of, corners
 
 
-# Between segments of one run, div_en falls this many cycles after the last planned fb edge, the word
-# moves to the next segment's first one while the divider is held, and the next release follows.
+# Cycles after a segment's last planned fb edge at which div_en falls, the word moves to the next
+# segment's first word, and the next segment is released
 HOLD_FALL = 2.5
 HOLD_WORD = 4.5
 HOLD_CYCLES = 7

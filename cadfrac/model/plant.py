@@ -54,10 +54,10 @@ class Plant:
     loss-of-lock case. A preset with the ladder off is counted in preset_faults. jitter (s rms) adds a
     seeded random error to each division, and errors keeps (reference count, phase error) pairs.
 
-    The detector sees fb later by the toggle split when the toggle flop held the state that the split
-    favours through the division, so an alternating pattern shows at half the reference rate. The ring
-    counts on from the crossing itself. Unlike the MMD, the plant does not clear the toggle state when
-    the divider restarts.
+    fb reaches the detector late by the size of fb_toggle_split after a division through which the toggle
+    flop held its slower state (high for a positive split, low for a negative one), so the phase error
+    alternates at half the reference rate. The ring's count restarts at the crossing itself. Unlike the
+    MMD, the plant does not clear the toggle state when the divider restarts.
     """
 
     def __init__(self, params: LoopParams, vctrl=None, jitter=0.0, seed=1):
