@@ -31,12 +31,12 @@ ref_in -> refbuf -> ref_clk -+-> dtc -> ref_dtc -> pfd -> up/dn -> cp -> vctrl -
 | dtc | spice/dtc.spice | starved inverter into 255 switched 2 um MIM units and a restoring inverter; its current is mirrored from the constant-gm generator, with a 4-bit span trim |
 | pfd | spice/pfd.spice | two kit dfrtp_1 with a delayed reset, a sign arbiter (early), and a window flag (inwin) whose delay is starved from the bias |
 | cp | spice/cp.spice | cascoded current-steering pump, dummy held at vctrl by a unity-gain buffer, replica loop for matching, 4-bit trim, tristate, preset switches |
-| loop_filter | spice/loop_filter.spice | R1 11.5 kohm, C1 60 pF, C2 2.4 pF of res_high_po and cap_mim_m3_1 |
+| loop_filter | spice/loop_filter.spice | R1 11.5 kohm in two halves, C1 60 pF, C2 2.4 pF of res_high_po and cap_mim_m3_1, and the wake gear's transmission gate across the half next to C1 |
 | vco | spice/vco.spice | four dual-delay-path cells with degenerated vctrl loads, thermometer-decoded 3-bit MIM band bank, PMOS header |
 | divbuf, outbuf | spice/divbuf.spice, spice/outbuf.spice | differential-to-CMOS buffers; outbuf's enable is retimed by its own clock |
 | mmd | spice/mmd.spice | four TSPC 2/3 cells with range extension, and a register that loads the whole word or none of it |
 | bias | spice/bias.spice | constant-gm generator with start-up, 32-tap preset ladder |
-| logic | rtl/*.sv | sequencer (band search, preset tap, pump trim, DTC span and gain), accumulator, LMS, lock detector, standby controller, APB register block |
+| logic | rtl/*.sv | sequencer (band search, preset tap, pump trim, DTC span and gain), accumulator, LMS, lock detector, standby controller with the wake gear, reset synchroniser, APB register block |
 
 The analog top is `spice/cadfrac_core.spice`. In the loop bench the logic runs in Icarus through
 ngspice's d_cosim, behind kit buffer cells on every crossing (`benches/include/logic.sp`).
