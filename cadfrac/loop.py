@@ -30,7 +30,8 @@ SETTLE_STEP_AT = 0.4e-6
 SETTLE_MARGIN_S = 0.6e-6
 SETTLE_STOP = 1.85e-6
 SETTLE_RELEASE_PS = 2000
-SETTLE_QUIET_S = 45e-9
+# after div_en rises
+SETTLE_QUIET_S = 7.5e-9
 
 # transistor run, in detector edges from the one at which the loop closes
 STEP_S = 0.5e-9
@@ -150,14 +151,21 @@ def settle(folder, setup, curve, divider_delay, cal, vlock):
     deck = loop_decks.settling_deck(folder, setup.header, setup.netlist, setup.vdd, fit, vlock, vlock,
                                     SETTLE_STOP, SETTLE_STEP_AT, SETTLE_STEP_S)
     started = time.monotonic()
+    vdd = setup.vdd
     try:
         wall, _ = ngspice(folder, "settle.sp", deck)
         reversals = 0
-    except BenchError:
+        waves = read_loop(folder / "settle.txt", with_clock=False)
+    except BenchError as error:
         wall = time.monotonic() - started
-        reversals = quiet_reversals(folder / "settle.log", SETTLE_QUIET_S)
-    waves = read_loop(folder / "settle.txt", with_clock=False)
-    vdd = setup.vdd
+        try:
+            waves = read_loop(folder / "settle.txt", with_clock=False)
+            released = edges(waves, "div_en", vdd / 2)
+        except (WaveformError, BenchError):
+            raise error from None
+        if not released.size:
+            raise error from None
+        reversals = quiet_reversals(folder / "settle.log", released[0] + SETTLE_QUIET_S)
     ref, fb = edges(waves, "xcore.ref_dtc", vdd / 2), edges(waves, "xcore.fb", vdd / 2)
     ratios = lock.expected_ratios(waves["time"], waves, fb, vdd / 2)
     figures = judged(ref, fb, None, ratios, waves["time"][-1], SETTLE_STEP_AT + SETTLE_MARGIN_S)
