@@ -991,13 +991,14 @@ The model tuned every band
    last digit except the jitter (below).
 
 The ring's sensitivity run at 25 kicks and 200 steps a cycle
-   The ISF deck was the model bench's longest, 241 s of 923 s of deck time at tt. On the tt lock point,
-   run outside signoff, 25 kicks at 200 steps a cycle, 25 at 100, 13 at 200, 13 at 100 and 9 at 100
-   gave 2.025, 1.999, 2.010, 1.999 and 2.132 ps of jitter (those runs lacked signoff's ``.spiceinit``,
-   so only their differences count). The bench now runs 13 kicks at 100 steps, about a quarter of the
-   deck's time, and its jitter at tt moved from 1.985 to 1.979 ps. An earlier try at 100 steps was
-   dropped because the per-phase sensitivity moved 31 % rms; what the figure needs is the jitter, which
-   moves by less than 0.1 ps.
+   The ISF deck was the model bench's longest, 241 s of 923 s of deck time at tt. The bench now runs
+   13 kicks at 200 steps a cycle, about half of the deck's time. On the ff lock point, run outside
+   signoff with signoff's ``.spiceinit``, 25 kicks gave 3.343 ps of jitter and 13 and 17 kicks gave
+   3.408 and 3.414 ps. 100 steps a cycle gave 2.547 ps with 25 kicks, 0.8 ps off, although at tt the
+   same cut had moved the jitter by only 0.01 ps (2.025 against 1.999 ps in runs that lacked the
+   ``.spiceinit``), and a first model bench at ff with 13 kicks at 100 steps printed 2.694 ps against
+   3.342 before. The step was therefore kept at 200, and an earlier try at 100 steps had been dropped
+   for the same reason (the per-phase sensitivity moved 31 % rms).
 
 The dtc bench ran the whole span scan
    The dtc_range row reads the span at trim 0 alone, but the dtc bench ran the model's scan of all 16

@@ -19,10 +19,10 @@ from cadfrac.model import loop as loops
 from cadfrac.model.fitted import FittedLoop, detector_offset_for
 from cadfrac.model.params import SPANS, LoopParams
 
-# 13 kicks at 100 steps a cycle gave the jitter of 25 kicks at 200 steps within 0.02 ps at tt
+# 13 kicks gave the jitter of 25 within 0.07 ps at ff and 0.02 ps at tt; 100 steps a cycle moved it 0.8 ps at ff
 ISF_KICKS = 13
 ISF_SPACING = 5
-ISF_STEPS = 100
+ISF_STEPS = 200
 KICK_CHARGE = 2e-15
 BIAS_POINTS = 16
 DETECTOR_LEVEL = 0.45
