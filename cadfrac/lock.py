@@ -14,6 +14,7 @@ from cadfrac.edges import WaveformError, edges, logic_levels, read_wrdata
 COLUMNS = ("ref_dtc", "fb", "mmd_clk", "clk_logic", "p0", "p1", "p2", "p3", "ext", "vctrl")
 CYCLES = 40
 LIMIT_PS = 150.0
+SETTLED_PS = 5.0
 END_PERIODS = 1.5
 ACCUMULATOR_BITS = 16
 
@@ -59,6 +60,15 @@ def _matched(ref, fb, period):
         raise LockError(error) from None
 
 
+def half_difference(errors):
+    """Mean of the window's second half less the mean of its first half; an odd middle edge is in neither."""
+    errors = np.asarray(errors, float)
+    half = errors.size // 2
+    if half < 1 or not np.all(np.isfinite(errors)):
+        raise LockError("a window needs two finite phase errors or more")
+    return float(errors[-half:].mean() - errors[:half].mean())
+
+
 def judge(ref, fb, clock, ratios, nint, frac, end, settled_after, cycles=CYCLES, limit_ps=LIMIT_PS):
     """Lock figures over the last cycles reference cycles of a run that ends at end.
 
@@ -67,6 +77,7 @@ def judge(ref, fb, clock, ratios, nint, frac, end, settled_after, cycles=CYCLES,
     the accumulator. The cycles + 1 reference edges that bound the window
     are judged, and a ref edge in the last half period is left out because its fb edge may fall after the run.
     The window must start at or after settled_after (the step plus its settling margin) and end at the run's end.
+    A window whose two halves differ in mean by more than SETTLED_PS is still settling and is not locked.
     """
     ref, fb = np.asarray(ref, float), np.asarray(fb, float)
     ratios = np.asarray(ratios, int)
@@ -106,12 +117,15 @@ def judge(ref, fb, clock, ratios, nint, frac, end, settled_after, cycles=CYCLES,
     sequence_errors = int(accumulator_mismatches(words, nint, frac).min())
 
     worst = errors[np.argmax(np.abs(errors))]
-    locked = division_errors == 0 and sequence_errors == 0 and bool(np.all(np.abs(errors) <= limit_ps))
+    settling = half_difference(errors)
+    locked = (division_errors == 0 and sequence_errors == 0 and bool(np.all(np.abs(errors) <= limit_ps))
+              and abs(settling) <= SETTLED_PS)
     return {
         "locked": int(locked),
         "phase_error_pp_ps": float(errors.max() - errors.min()),
         "phase_error_mean_ps": float(errors.mean()),
         "phase_error_worst_ps": float(worst),
+        "half_difference_ps": settling,
         "division_errors": division_errors,
         "sequence_errors": sequence_errors,
         "cycles": cycles,

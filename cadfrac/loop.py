@@ -5,6 +5,7 @@ transistor settling run instead.
 """
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -19,39 +20,36 @@ from scipy.interpolate import PchipInterpolator
 from cadfrac import lock, logic_build, loop_decks, loop_fit, phase, slots
 from cadfrac.edges import WaveformError, edges, read_wrdata
 from cadfrac.model import calibration
+from cadfrac.model import fit as model_fit
 from cadfrac.model import loop as model_loop
 
 NINT, FRAC = loop_fit.CHANNEL
 TABLE_POINTS = 41
 
-# settling run
-SETTLE_STEP_S = 1e-9
-SETTLE_STEP_AT = 0.4e-6
-SETTLE_MARGIN_S = 0.6e-6
-SETTLE_STOP = 1.85e-6
+# settling run, in detector edges from the one at which the loop closes
+SETTLE_MARGIN_CYCLES = 20
+SETTLE_STOP_CYCLES = SETTLE_MARGIN_CYCLES + lock.CYCLES + 2
 SETTLE_RELEASE_PS = 2000
 SETTLE_QUIET_S = 45e-9
+START_LIMIT_PS = 200.0
 
-# transistor run, in detector edges from the one at which the loop closes
+# transistor run
 STEP_S = 0.5e-9
 SETTLE_EDGES = 4
 BEFORE_CYCLES = 10
-AFTER_CYCLES = 16
+AFTER_CYCLES = 26
+DRIFT_LIMIT_PS = 2.0
 RELEASE_PS = 1000
 # The divider's first count comes from the word register's power-up state, so the first fb edge may come
-# up to three periods after release, and the fine alignment needs three more. The ring's start-up kick
-# leaves vctrl a few mV above C1 for about 150 ns, which the loop would have to take out as a phase
-# excursion, so the loop closes a little later than that needs.
-CLOSE_LATE = 6
-ALIGN_EDGES = 3
+# up to two periods after release. The fine alignment is made on the fb edge after it, because the
+# coarse alignment has already moved the logic's clock onto fb by then.
+CLOSE_LATE = 2
+ALIGN_EDGES = 1
 REFBUF_S = 0.3e-9
 CHECK_MARGIN_S = 2e-9
 
-# whole transistor settling run (make loop)
-WHOLE_STEP_S = 1e-9
-WHOLE_STEP_EDGE = 40
-WHOLE_STOP_EDGE = 122
-WHOLE_MARGIN_S = 0.8e-6
+# whole transistor run (make loop)
+WHOLE_STOP_CYCLES = 200
 
 
 class BenchError(RuntimeError):
@@ -126,41 +124,57 @@ def dtc_delay(table, span, code):
     return zero + code * lsb
 
 
-def schedule(cal, table, start, aligned=True):
-    """When the transistor run's control script acts: aligned for the split bench, as the logic runs it
-    for the whole settling run."""
+def schedule(cal, table, start, stop_cycles=None):
+    """When the transistor run's control script acts. With stop_cycles the run has no step and ends that
+    many detector edges after the loop closes (the settling and whole runs)."""
     ref_delay = REFBUF_S + dtc_delay(table, cal.span, first_code(cal))
     check = min(ref_delay + CHECK_MARGIN_S, loop_decks.PERIOD / 2 - 1e-9)
-    if aligned:
-        return loop_decks.Schedule(close_late=CLOSE_LATE, ref_delay=ref_delay, check=check,
-                                   kick=start["kick_amplitude"], kick_tau=start["kick_tau"], align_edges=ALIGN_EDGES,
-                                   step_cycles=SETTLE_EDGES + BEFORE_CYCLES, step=STEP_S,
-                                   stop_cycles=SETTLE_EDGES + BEFORE_CYCLES + AFTER_CYCLES)
-    return loop_decks.Schedule(close_late=0, ref_delay=ref_delay, check=check, kick=0.0, kick_tau=1.0, align_edges=0,
-                               step_cycles=WHOLE_STEP_EDGE, step=WHOLE_STEP_S, stop_cycles=WHOLE_STOP_EDGE)
+    plan = loop_decks.Schedule(close_late=CLOSE_LATE, ref_delay=ref_delay, check=check,
+                               kick=start["kick_amplitude"], kick_tau=start["kick_tau"], align_edges=ALIGN_EDGES,
+                               step_cycles=SETTLE_EDGES + BEFORE_CYCLES, step=STEP_S,
+                               stop_cycles=SETTLE_EDGES + BEFORE_CYCLES + AFTER_CYCLES)
+    if stop_cycles is None:
+        return plan
+    return dataclasses.replace(plan, step=0.0, step_cycles=stop_cycles - 1, stop_cycles=stop_cycles)
 
 
 # settling run
 
-def settle(folder, setup, curve, divider_delay, cal, vlock):
+def settle(folder, setup, curve, divider_delay, cal, vlock, plan):
+    """The settling run, aligned as the transistor run is and with no step: lock is judged over the last
+    40 cycles, SETTLE_MARGIN_CYCLES after the loop closes."""
     folder = Path(folder)
     logic_build.build(folder, nint=NINT, frac=FRAC, band=cal.band, cptrim=cal.trim, dtcspan=cal.span,
-                      g=cal.gain, vtap=cal.tap, release_ps=SETTLE_RELEASE_PS, hold_preset=1, preload=1)
+                      g=cal.gain, vtap=cal.tap, release_ps=SETTLE_RELEASE_PS, hold_preset=1, preload=1,
+                      close_late=plan.close_late)
     fit = dict(volts=curve[0], hertz=curve[1], divider_delay=divider_delay, first_ratio=NINT)
-    deck = loop_decks.settling_deck(folder, setup.header, setup.netlist, setup.vdd, fit, vlock, vlock,
-                                    SETTLE_STOP, SETTLE_STEP_AT, SETTLE_STEP_S)
+    deck = loop_decks.settling_deck(folder, setup.header, setup.netlist, setup.vdd, fit, vlock, vlock, plan)
     started = time.monotonic()
     try:
-        wall, _ = ngspice(folder, "settle.sp", deck)
+        wall, log_text = ngspice(folder, "settle.sp", deck)
         reversals = 0
     except BenchError:
         wall = time.monotonic() - started
         reversals = quiet_reversals(folder / "settle.log", SETTLE_QUIET_S)
+        log_text = (folder / "settle.log").read_text(errors="replace")
+    closed = printed(log_text, "closed_at_s")
+    if closed is None or printed(log_text, "step_at_s") is None:
+        said = [line for line in log_text.splitlines() if line.strip() in STOPS]
+        raise BenchError(f"the settling run stopped before its end ({said[0] if said else 'no message'})")
     waves = read_loop(folder / "settle.txt", with_clock=False)
     vdd = setup.vdd
     ref, fb = edges(waves, "xcore.ref_dtc", vdd / 2), edges(waves, "xcore.fb", vdd / 2)
     ratios = lock.expected_ratios(waves["time"], waves, fb, vdd / 2)
-    figures = judged(ref, fb, None, ratios, waves["time"][-1], SETTLE_STEP_AT + SETTLE_MARGIN_S)
+    figures = judged(ref, fb, None, ratios, waves["time"][-1], closed + SETTLE_MARGIN_CYCLES * loop_decks.PERIOD)
+
+    # the first detector decision, which the loop has to take out
+    first = ref[ref > closed][:1]
+    start_error = phase.offsets(first, fb, loop_decks.PERIOD) * 1e12
+    if first.size == 0 or not np.isfinite(start_error[0]):
+        raise BenchError("no fb edge pairs with the first ref_dtc edge after the settling run closes")
+    figures["start_error_ps"] = float(start_error[0])
+    if abs(start_error[0]) > START_LIMIT_PS:
+        figures["locked"] = 0
     last = waves["time"] >= ref[-41]
     figures["vctrl_v"] = float(np.mean(waves["xcore.vctrl"][last]))
     figures["vc1_v"] = float(np.mean(waves["xcore.vc1"][last]))
@@ -226,9 +240,9 @@ STOPS = ("the loop closes before the fine alignment", "the fb edge is too early 
 
 
 def transistor(folder, setup, cal, vstart, plan, output, channel=loop_fit.CHANNEL, deck_options=None,
-               logic_options=None):
-    """The whole PLL on transistors from the calibrated codes; deck_options and logic_options go to the
-    deck and the logic's build unchanged."""
+               logic_options=None, vc1=None):
+    """The whole PLL on transistors from the calibrated codes, vctrl at vstart and C1 at vc1 (vstart if
+    None); deck_options and logic_options go to the deck and the logic's build unchanged."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     nint, frac = channel
@@ -236,7 +250,8 @@ def transistor(folder, setup, cal, vstart, plan, output, channel=loop_fit.CHANNE
                       g=cal.gain, vtap=cal.tap, release_ps=RELEASE_PS, hold_preset=1, preload=1,
                       close_late=plan.close_late, **(logic_options or {}))
     deck = loop_decks.transistor_deck(folder, setup.header, setup.netlist, setup.vdd,
-                                      calibration.frequency_of(nint, frac), vstart, vstart, plan, output,
+                                      calibration.frequency_of(nint, frac), vstart,
+                                      vstart if vc1 is None else vc1, plan, output,
                                       **(deck_options or {}))
     wall, log_text = ngspice(folder, output.replace(".txt", ".sp"), deck)
     found = {name: printed(log_text, name) for name in STEERED}
@@ -259,24 +274,78 @@ def agreement_pct(measured, model, step):
     return float(np.max(np.abs(measured - model)) / abs(step) * 100)
 
 
-def step_figures(path, vdd, step_at, model):
-    """Counts before the step, phase error at the calibrated G, and the step response against the model."""
+def crossing(response):
+    """Edge index, interpolated, at which the response first reaches zero: 0 if it starts there or above,
+    and its length if it never does, so a response that does not cross reads no nearer than it is."""
+    response = np.asarray(response, float)
+    if response.size < 2 or not np.all(np.isfinite(response)):
+        raise BenchError("a step response needs two finite values or more")
+    above = np.flatnonzero(response >= 0)
+    if above.size == 0:
+        return float(response.size)
+    index = above[0]
+    if index == 0:
+        return 0.0
+    return float(index - 1 + -response[index - 1] / (response[index] - response[index - 1]))
+
+
+def crossing_error_pct(measured, model):
+    """Difference of the two responses' zero-crossing times as a share of the model's, in percent."""
+    expected = crossing(model)
+    if not 0 < expected < len(model):
+        raise BenchError("the model's response does not cross zero inside the compared cycles")
+    return abs(crossing(measured) - expected) / expected * 100
+
+
+def compared_cycles(model, cycles=AFTER_CYCLES):
+    """The model's response over the compared cycles; its overshoot's peak must lie inside them."""
+    model = np.asarray(model, float)
+    if model.size < cycles + 1:
+        raise BenchError(f"the model's response needs more than {cycles} cycles, not {model.size}")
+    peak = int(np.argmax(model[:cycles + 1]))
+    if not model[peak] > 0 or peak >= cycles:
+        raise BenchError(f"the model's overshoot does not peak within the {cycles} compared cycles")
+    return model[:cycles]
+
+
+def opened_window(errors, earliest, count=BEFORE_CYCLES + 1, limit_ps=DRIFT_LIMIT_PS):
+    """Start of the first count edges from earliest on whose drift (lock.half_difference) is under limit_ps."""
+    errors = np.asarray(errors, float)
+    drifts = []
+    for first in range(earliest, errors.size - count + 1):
+        drift = lock.half_difference(errors[first:first + count])
+        if abs(drift) < limit_ps:
+            return first, drift
+        drifts.append(drift)
+    if not drifts:
+        raise BenchError(f"fewer than {count} edges between the close and the step")
+    raise BenchError(f"the phase error drifts by {drifts[-1]:.1f} ps in the last window before the step, "
+                     f"{limit_ps:g} ps is the most a judged window may drift")
+
+
+def step_figures(path, vdd, closed_at, step_at, model):
+    """Counts, the phase error before the step once it has stopped drifting, and the step response against
+    the model."""
     waves = read_loop(path, with_clock=True)
     ref = edges(waves, "xcore.ref_dtc", vdd / 2)
     fb = edges(waves, "xcore.fb", vdd / 2)
     clock = edges(waves, "xcore.mmd_clk", vdd / 2)
     offsets = phase.offsets(ref, fb, loop_decks.PERIOD) * 1e12
+    expected = compared_cycles(np.asarray(model, float) * 1e12)
 
-    before = np.flatnonzero(ref < step_at)[-(BEFORE_CYCLES + 1):]
-    after = np.flatnonzero(ref > step_at)[:len(model)]
-    if before.size < BEFORE_CYCLES + 1 or after.size < len(model):
-        raise BenchError(f"the transistor run has {before.size - 1} cycles before the step and {after.size} after")
-    errors = offsets[before]
-    if not np.all(np.isfinite(errors)):
+    closed = np.flatnonzero((ref > closed_at) & (ref < step_at))
+    after = np.flatnonzero(ref > step_at)[:expected.size]
+    if closed.size < BEFORE_CYCLES + 1 or after.size < expected.size:
+        raise BenchError(f"the transistor run has {closed.size} edges between the close and the step and "
+                         f"{after.size} after it")
+    if not np.all(np.isfinite(offsets[closed])):
         raise BenchError("an fb edge is missing before the step")
+    first, drift = opened_window(offsets[closed], 0)
+    window = closed[first:first + BEFORE_CYCLES + 1]
+    errors = offsets[window]
 
     # divisions from the window's start to the end, against the words and the accumulator
-    judged = np.concatenate([before, after])
+    judged = np.arange(window[0], after[-1] + 1)
     _, index = phase.matched(ref[judged], fb, loop_decks.PERIOD)
     ratios = lock.expected_ratios(waves["time"], waves, fb, vdd / 2)
     counts = lock.divisions(fb[index], clock)
@@ -284,53 +353,70 @@ def step_figures(path, vdd, step_at, model):
     division_errors = int(np.sum((np.diff(index) != 1) | (counts != words)))
     sequence_errors = int(lock.accumulator_mismatches(words, NINT, FRAC).min())
 
-    # step response, each edge less the mean before the step
-    response = offsets[after] - errors.mean()
+    # step response, each edge less the mean of the edges just before the step
+    baseline = offsets[closed[-(BEFORE_CYCLES + 1):]].mean()
+    response = offsets[after] - baseline
     if not np.all(np.isfinite(response)):
         raise BenchError("an fb edge is missing after the step")
-    expected = np.asarray(model, float) * 1e12
-    agreement = agreement_pct(response, expected, STEP_S * 1e12)
+    amplitude = agreement_pct(response, expected, STEP_S * 1e12)
+    timing = crossing_error_pct(response, expected)
     vctrl = np.interp(ref[after], waves["time"], waves["xcore.vctrl"])
     # The late reference makes fb early, so the loop must slow the ring: the error rises and, with Kvco
     # negative, vctrl rises too.
     correction = float(np.mean(response[8:16]) - response[0])
     right_sign = correction > 0.25 * STEP_S * 1e12 and vctrl[8] > vctrl[0]
-    half = BEFORE_CYCLES // 2
     return dict(division_errors=division_errors, sequence_errors=sequence_errors,
                 phase_error_pp_ps=float(errors.max() - errors.min()), phase_error_mean_ps=float(errors.mean()),
-                drift_ps=float(errors[-half:].mean() - errors[:half].mean()),
-                correction_ps=correction, right_sign=int(right_sign), model_error_pct=agreement,
+                drift_ps=drift, window_start_cycles=first, correction_ps=correction, right_sign=int(right_sign),
+                amplitude_error_pct=amplitude, crossing_error_pct=timing, model_error_pct=max(amplitude, timing),
                 response=response, expected=expected)
 
 
 # the bench
 
 def lock_point(setup, band, curve, target, channel=loop_fit.CHANNEL):
-    """Lock voltage on the band's curve, and the lock-point deck's start figures there."""
+    """Lock voltage on the band's curve, and the lock-point deck there twice: from that voltage on both
+    filter nodes, and again with vctrl preset below C1 by the first run's jump."""
     _, dense, dense_hz = curve
     vlock = float(np.interp(-target, -dense_hz, dense))
     ratio = hold_ratio(channel)
-    deck = loop_fit.start_deck(setup, band, vlock, ratio, 1 / (50 * target), target)
+    max_step = 1 / (50 * target)
+    deck = loop_fit.start_deck(setup, band, vlock, ratio, max_step, target)
     walls = setup.run({"start.sp": deck}, 1)
-    return vlock, loop_fit.start_figures(setup.folder / "start.txt", setup.vdd, ratio), walls
+    first = loop_fit.start_figures(setup.folder / "start.txt", setup.vdd, ratio)
+
+    # The ring's start-up lifts vctrl by the jump, and C1 then shares it through R1. With vctrl preset
+    # that far below C1 nothing is shared, so no kick is left for the loop to take out.
+    try:
+        _, c1, c2 = model_fit.filter_values(setup.folder / "filter.txt")
+    except model_fit.FitError as error:
+        raise BenchError(str(error)) from None
+    jump = first["jump"]
+    settled = vlock + jump * c2 / (c1 + c2)
+    deck = loop_fit.start_deck(setup, band, settled - jump, ratio, max_step, target, "preset.txt", vc1=settled)
+    walls.update(setup.run({"preset.sp": deck}, 1))
+    preset = loop_fit.start_figures(setup.folder / "preset.txt", setup.vdd, ratio)
+    return vlock, dict(first=first, preset=preset, jump=jump, settled=settled), walls
 
 
 def fits_and_codes(setup, channel=loop_fit.CHANNEL):
-    """Block fits, the lock-point deck and calibration at channel: everything the transistor runs start from."""
+    """Block fits, the lock-point decks and calibration at channel: everything the transistor runs start from."""
     target = calibration.frequency_of(*channel)
     started = time.monotonic()
     params, band, table, walls, point = loop_fit.first_fits(
         setup, lambda band, curve: lock_point(setup, band, smooth_curve(*curve), target, channel), channel)
-    vguess, start, _ = point
+    vguess, decks, _ = point
+    start = decks["preset"]
     cal, vlock = calibrate(params, band, channel)
-    # The start deck ran at the lock voltage of the smooth curve; the ring's own frequency there moves the
-    # start voltage by the local Kvco.
-    kvco = params.slope(vguess, cal.band)
+    # The preset deck settled near C1's start; the ring's own frequency there moves the lock voltage by
+    # the local Kvco, and vctrl starts the jump below it.
+    kvco = params.slope(decks["settled"], cal.band)
     if not kvco < 0:
-        raise BenchError(f"band {cal.band} is flat at {vguess:.3f} V")
-    vstart = vguess + (target - start["frequency"]) / kvco
-    return dict(params=params, table=table, cal=cal, vlock=vlock, vguess=vguess, start=start, vstart=vstart, kvco=kvco,
-                walls=walls, wall=time.monotonic() - started)
+        raise BenchError(f"band {cal.band} is flat at {decks['settled']:.3f} V")
+    vstart = decks["settled"] + (target - start["frequency"]) / kvco
+    return dict(params=params, table=table, cal=cal, vlock=vlock, vguess=vguess, start=start, first=decks["first"],
+                vstart=vstart, vctrl_start=vstart - decks["jump"], kvco=kvco, walls=walls,
+                wall=time.monotonic() - started)
 
 
 def code_figures(found):
@@ -339,10 +425,12 @@ def code_figures(found):
             ("cal_g", cal.gain / calibration.GAIN_ONE), ("cal_ok", int(cal.ok)), ("cal_vlock_v", found["vlock"]),
             ("fit_dtc_lsb_ps", table[cal.span][1] * 1e12), ("fit_r1_kohm", params.r1 / 1e3),
             ("fit_c1_pf", params.c1 * 1e12), ("fit_c2_pf", params.c2 * 1e12),
+            ("start_kick_ps", found["first"]["kick_phase"] * 1e12),
+            ("start_kick_tau_ns", found["first"]["kick_tau"] * 1e9), ("start_jump_mv", found["first"]["jump"] * 1e3),
             ("start_latency_ns", start["latency"] * 1e9), ("start_frequency_mhz", start["frequency"] / 1e6),
-            ("start_kick_ps", start["kick_phase"] * 1e12), ("start_kick_tau_ns", start["kick_tau"] * 1e9),
+            ("start_preset_kick_ps", start["kick_phase"] * 1e12),
             ("start_divider_delay_ps", start["divider_delay"] * 1e12),
-            ("start_vctrl_v", found["vstart"])]
+            ("start_vctrl_v", found["vctrl_start"]), ("start_vc1_v", found["vstart"])]
 
 
 def split_run(setup):
@@ -352,18 +440,20 @@ def split_run(setup):
     cal, table, start = found["cal"], found["table"], found["start"]
     report = code_figures(found)
     plan = schedule(cal, table, start)
+    settle_plan = dataclasses.replace(schedule(cal, table, start, SETTLE_STOP_CYCLES), kick=0.0, kick_tau=1.0)
     curve = smooth_curve(found["params"].tuning_vctrl[cal.band], found["params"].tuning_hz[cal.band])
 
     # The settling run and then the pump's current beside the transistor run.
     def settling_then_pump():
-        figures, wall = settle(setup.folder / "settle", setup, curve[1:], start["divider_delay"], cal, found["vguess"])
+        figures, wall = settle(setup.folder / "settle", setup, curve[1:], start["divider_delay"], cal, found["vguess"],
+                               settle_plan)
         pump_wall = loop_fit.detector_fit(setup, found["params"], cal.trim, found["vstart"])
         return figures, wall, sum(pump_wall.values())
 
     with ThreadPoolExecutor(2) as pool:
         side = pool.submit(settling_then_pump)
-        run = pool.submit(transistor, setup.folder / "transistor", setup, cal, found["vstart"], plan,
-                          "transistor.txt")
+        run = pool.submit(transistor, setup.folder / "transistor", setup, cal, found["vctrl_start"], plan,
+                          "transistor.txt", vc1=found["vstart"])
         settle_figures, settle_wall, pump_wall = side.result()
         run_wall, printed_values = run.result()
 
@@ -371,9 +461,10 @@ def split_run(setup):
 
     # model at this corner, with the pump measured at the lock voltage
     params = found["params"]
-    model = model_loop.phase_step(params, NINT, FRAC, STEP_S, AFTER_CYCLES)
+    model = model_loop.phase_step(params, NINT, FRAC, STEP_S, AFTER_CYCLES + 1)
     linear = model_loop.at_channel(params, NINT, FRAC)
-    step = step_figures(setup.folder / "transistor" / "transistor.txt", setup.vdd, printed_values["step_at_s"], model)
+    step = step_figures(setup.folder / "transistor" / "transistor.txt", setup.vdd, printed_values["closed_at_s"],
+                        printed_values["step_at_s"], model)
     transistor_ok = step["division_errors"] == 0 and step["sequence_errors"] == 0 and step["right_sign"] == 1
     report += [("transistor_first_fb_after_release_ns",
                 (printed_values["first_fb_s"] - printed_values["released_at_s"]) * 1e9),
@@ -385,16 +476,19 @@ def split_run(setup):
                ("transistor_division_errors", step["division_errors"]),
                ("transistor_sequence_errors", step["sequence_errors"]),
                ("transistor_phase_error_mean_ps", step["phase_error_mean_ps"]),
-               ("transistor_drift_before_step_ps", step["drift_ps"]),
+               ("transistor_window_start_cycles", step["window_start_cycles"]),
+               ("transistor_drift_ps", step["drift_ps"]),
+               ("model_amplitude_error_pct", step["amplitude_error_pct"]),
+               ("model_crossing_error_pct", step["crossing_error_pct"]),
                ("transistor_correction_ps", step["correction_ps"]), ("transistor_right_sign", step["right_sign"]),
                ("model_icp_ua", linear.icp * 1e6), ("model_kvco_mhz_per_v", linear.kvco / 1e6),
                ("fit_wall_min", found["wall"] / 60), ("settle_wall_min", settle_wall / 60),
                ("pump_wall_min", pump_wall / 60), ("transistor_wall_min", run_wall / 60)]
 
-    # locked: calibration succeeded, the settling run locked (last 40 cycles), and the transistor run shows
-    # the right counts and a correction of the right sign;
-    # phase_error_pp_ps: transistor run, the cycles before the step, at the calibrated G;
-    # model_error_pct: transistor run's step response against the model at this corner.
+    # rows
+    # locked needs calibration, the settling run's lock over its last 40 cycles, and the transistor run's
+    # counts and correction. phase_error_pp_ps is the transistor run before the step, model_error_pct its
+    # step response against this corner's model.
     report += [("locked", int(cal.ok and settle_figures["locked"] == 1 and transistor_ok)),
                ("phase_error_pp_ps", step["phase_error_pp_ps"]),
                ("model_error_pct", step["model_error_pct"]),
@@ -405,23 +499,24 @@ def split_run(setup):
 
 
 def whole_run(setup):
-    """The whole transistor settling run from the calibrated codes, with a 1 ns step (make loop)."""
+    """The whole PLL on transistors, aligned as the split run is and with no step, for WHOLE_STOP_CYCLES
+    after the loop closes (make loop)."""
     started = time.monotonic()
     found = fits_and_codes(setup)
     cal, table, start = found["cal"], found["table"], found["start"]
-    plan = schedule(cal, table, start, aligned=False)
+    plan = schedule(cal, table, start, WHOLE_STOP_CYCLES)
     folder = setup.folder / "whole"
-    wall, printed_values = transistor(folder, setup, cal, found["vstart"], plan, "whole.txt")
+    wall, printed_values = transistor(folder, setup, cal, found["vctrl_start"], plan, "whole.txt", vc1=found["vstart"])
     vdd = setup.vdd
     waves = read_loop(folder / "whole.txt", with_clock=True)
     ref, fb = edges(waves, "xcore.ref_dtc", vdd / 2), edges(waves, "xcore.fb", vdd / 2)
     clock = edges(waves, "xcore.mmd_clk", vdd / 2)
     ratios = lock.expected_ratios(waves["time"], waves, fb, vdd / 2)
-    settled_after = printed_values["step_at_s"] + WHOLE_MARGIN_S
+    settled_after = printed_values["closed_at_s"] + (WHOLE_STOP_CYCLES - lock.CYCLES - 2) * loop_decks.PERIOD
     figures = judged(ref, fb, clock, ratios, waves["time"][-1], settled_after)
     # every figure here comes from the one whole transistor run
     return code_figures(found) + [("whole_closed_us", printed_values["closed_at_s"] * 1e6),
-                                  ("whole_step_us", printed_values["step_at_s"] * 1e6)] + \
+                                  ("whole_fine_error_ps", printed_values["fine_error_s"] * 1e12)] + \
         [(f"whole_{name}", value) for name, value in figures.items()] + \
         [("locked", figures["locked"]), ("phase_error_pp_ps", figures["phase_error_pp_ps"]),
          ("fit_wall_min", found["wall"] / 60), ("whole_run_wall_min", wall / 60),

@@ -18,26 +18,6 @@ REPLACED = ("xvco", "xdivbuf", "xoutbuf", "xmmd")
 SAVED = ("clk_logic", "p0", "p1", "p2", "p3", "ext", "pfd_en", "div_en")
 
 
-def reference_pwl(vdd, stop, step_at=None, step=0.0):
-    """Corner points of the 50 MHz reference; edges that start at or after step_at come step late.
-
-    ref_clk is ref_in inverted, so the detector's edges follow the falling edges of ref_in, at 15 ns plus
-    whole periods.
-    """
-    points, cycle = [(0.0, 0.0)], 0
-    while True:
-        start = PERIOD / 4 + cycle * PERIOD
-        if step_at is not None and start >= step_at:
-            start += step
-        if start > stop:
-            break
-        for at, level in ((start, 0.0), (start + EDGE_S, vdd), (start + PERIOD / 2, vdd),
-                          (start + PERIOD / 2 + EDGE_S, 0.0)):
-            points.append((at, level))
-        cycle += 1
-    return " ".join(f"{at:.6e} {level:g}" for at, level in points)
-
-
 def reference_pulse(vdd, delay=PERIOD / 4):
     """The pulse() words of the reference with its rising edges starting at delay plus whole periods."""
     return [0, vdd, delay, EDGE_S, EDGE_S, PERIOD / 2 - EDGE_S, PERIOD]
@@ -199,20 +179,17 @@ def write_line(output, extra=()):
 XTRTOL = "set xtrtol=7"
 
 
-def settling_deck(folder, header, netlist, vdd, fit, vctrl, vc1, stop, step_at, step, max_step=0.5e-9):
+def settling_deck(folder, header, netlist, vdd, fit, vctrl, vc1, schedule, max_step=0.5e-9):
+    """The settling run: the transistor run's deck and control script on the phase-domain core."""
     folder = Path(folder)
     core = folder / "core_phase.spice"
     core.write_text(phase_core(CORE.read_text()) + "\n" +
                     phase_ring_divider(vdd, fit["volts"], fit["hertz"], fit["divider_delay"], fit["first_ratio"]))
-    reference = [f"vref ref_src 0 pwl({reference_pwl(vdd, stop, step_at, step)})", "rref ref_src ref_in 50"]
-    lines = top("settling run, phase-domain ring and divider", header, netlist, core, "cadfrac_core_phase", vdd,
-                reference, vctrl, vc1, klu=True)
     # The settling run keeps the tight trtol that XSPICE sets: with nothing at the ring's rate to hold the
     # step down, trtol=7 let a step cross a detector edge, and the pump stayed on for a whole cycle.
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", save_line(),
-              f"tran 0.1n {stop:.6g} 0 {max_step:.4g}", "rusage time totiter tranpoints traniter",
-              write_line("settle.txt"), "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return transistor_deck(folder, header, netlist, vdd, None, vctrl, vc1, schedule, "settle.txt",
+                           title="settling run, phase-domain ring and divider", core_file=core,
+                           core_name="cadfrac_core_phase", max_step=max_step, loose_trtol=False, clock=False)
 
 
 @dataclass
@@ -259,12 +236,15 @@ def coarse_limit():
 
 
 def transistor_deck(folder, header, netlist, vdd, f_vco, vctrl, vc1, schedule, output, title="transistor run",
-                    core_file=CORE, core_name="cadfrac_core", logic_file=LOGIC, fabric_vdd="vdd", written=()):
+                    core_file=CORE, core_name="cadfrac_core", logic_file=LOGIC, fabric_vdd="vdd", written=(),
+                    max_step=None, loose_trtol=True, clock=True):
     """The whole PLL on transistors. Its control script moves the reference by altering the pulse's delay
     while ref_in is low: once after the first fb edge so that later fb edges fall near their ref_dtc edges
     (coarse), once on the edge before the loop closes onto the measured error (fine), and once by the
-    step. written names more vectors to save and write, such as supply currents."""
-    max_step = 1 / (50 * f_vco)
+    step. written names more vectors to save and write, such as supply currents. The step limit is a
+    fiftieth of a VCO period unless max_step is given."""
+    max_step = max_step or 1 / (50 * f_vco)
+    written = (["xcore.mmd_clk"] if clock else []) + list(written)
     half = vdd / 2
     words = reference_pulse(vdd)
     delay = words[2]
@@ -278,8 +258,8 @@ def transistor_deck(folder, header, netlist, vdd, f_vco, vctrl, vc1, schedule, o
     pulse = lambda name: "alter @vref[pulse] = [ " + pulse_text(words[:2]) + f" $&{name} " + pulse_text(words[3:]) + " ]"
     # the pump and detector start at the detector edge 2 + close_late periods after the one that
     # latched the release
-    lines += [".control", XTRTOL, "set wr_singlescale", "set wr_vecnames", save_line(["xcore.mmd_clk", *written]),
-              "",
+    lines += [".control"] + ([XTRTOL] if loose_trtol else []) + [
+              "set wr_singlescale", "set wr_vecnames", save_line(written), "",
               "* release",
               f"stop when v(div_en) > {half}",
               f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
@@ -352,5 +332,6 @@ def transistor_deck(folder, header, netlist, vdd, f_vco, vctrl, vc1, schedule, o
               "stop when time > $&ending",
               "resume",
               "rusage time totiter tranpoints traniter",
-              write_line(output, ["v(xcore.mmd_clk)", *written]), "quit", ".endc", ".end"]
+              write_line(output, [f"v({name})" if name.startswith("xcore.") else name for name in written]),
+              "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -138,8 +138,9 @@ def test_known_pattern_gives_its_pp_and_mean():
 
 @pytest.mark.parametrize("error, locked", [(149, 1), (151, 0), (-149, 1), (-151, 0)])
 def test_phase_error_limit(error, locked):
+    # the window's middle edge, which neither half's mean takes
     errors = np.zeros(46)
-    errors[30] = error
+    errors[25] = error
     assert judge_trains(steady(), errors)["locked"] == locked
 
 
@@ -153,6 +154,23 @@ def test_worst_in_both_orders(pair, worst):
     assert figures["phase_error_worst_ps"] == pytest.approx(worst)
     assert figures["phase_error_pp_ps"] == pytest.approx(300)
     assert figures["locked"] == 0
+
+
+def test_half_difference_of_a_ramp():
+    assert lock.half_difference(np.arange(11.0)) == pytest.approx(6.0)
+    assert lock.half_difference(-np.arange(10.0)) == pytest.approx(-5.0)
+    for bad in ([], [3.0], [1.0, np.nan, 2.0]):
+        with pytest.raises(lock.LockError):
+            lock.half_difference(bad)
+
+
+@pytest.mark.parametrize("slope, locked", [(0.2, 1), (-0.2, 1), (0.3, 0), (-0.3, 0)])
+def test_window_still_settling_is_not_locked(slope, locked):
+    # 21 edges between the halves' centres, so 0.3 ps an edge is 6.3 ps and 0.2 ps an edge 4.2 ps
+    errors = 10.0 + slope * np.arange(46)
+    figures = judge_trains(steady(), errors)
+    assert figures["half_difference_ps"] == pytest.approx(21 * slope)
+    assert figures["locked"] == locked
 
 
 def test_ref_edge_at_the_end_of_the_run_is_left_out():

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -38,20 +40,24 @@ def write_run(path, ratios, errors_ps, vctrl, clock_ratios=None):
     return path, ref
 
 
-LOOP = model_loop.Loop(icp=40e-6, kvco=185e6, n=12.37, r1=11.5e3, c1=60e-12, c2=2.4e-12)
-MODEL = LOOP.respond(np.full(loop.AFTER_CYCLES, -loop.STEP_S))
+LOOP = model_loop.Loop(icp=55e-6, kvco=185e6, n=12.37, r1=11.5e3, c1=60e-12, c2=2.4e-12)
+MODEL = LOOP.respond(np.full(loop.AFTER_CYCLES + 1, -loop.STEP_S))
+CLOSED = 4
 
 
-def step_run(tmp_path, response_ps, pattern_ps=0.0, clock_ratios=None, rising=True):
-    before = loop.BEFORE_CYCLES + 4
+def step_run(tmp_path, response_ps, pattern_ps=0.0, clock_ratios=None, rising=True, drift_ps=0.0):
+    """A run closed at edge CLOSED with the step before edge `before`; drift_ps falls away linearly over
+    the edges between them."""
+    before = CLOSED + loop.BEFORE_CYCLES + 5
     count = before + loop.AFTER_CYCLES + 2
     ratios = synthetic.accumulate(12, 24248, 777, count)
     errors = np.full(count + 1, 12.0) + pattern_ps * np.sin(np.arange(count + 1))
-    errors[before:before + loop.AFTER_CYCLES] += response_ps
+    errors[CLOSED:before] += drift_ps * np.linspace(1, 0, before - CLOSED)
+    errors[before:before + loop.AFTER_CYCLES] += response_ps[:loop.AFTER_CYCLES]
     vctrl = np.full(count + 1, 0.75)
     vctrl[before:] += np.linspace(0, 0.01 if rising else -0.01, count + 1 - before)
     path, ref = write_run(tmp_path / "run.txt", ratios, errors, vctrl, clock_ratios)
-    return path, ref[before] - 5e-9
+    return path, ref[CLOSED] - 5e-9, ref[before] - 5e-9
 
 
 # the model's response as the bench uses it
@@ -62,11 +68,20 @@ def test_model_response_starts_at_minus_the_step_and_comes_back():
     assert abs(LOOP.respond(np.full(300, -loop.STEP_S))[-1]) < 5e-12
 
 
+def test_compared_cycles_hold_the_overshoot_peak():
+    assert loop.compared_cycles(MODEL).size == loop.AFTER_CYCLES
+    slow = model_loop.Loop(icp=25e-6, kvco=185e6, n=12.37, r1=11.5e3, c1=60e-12, c2=2.4e-12)
+    with pytest.raises(loop.BenchError, match="peak"):
+        loop.compared_cycles(slow.respond(np.full(loop.AFTER_CYCLES + 1, -loop.STEP_S)))
+    with pytest.raises(loop.BenchError):
+        loop.compared_cycles(MODEL[:loop.AFTER_CYCLES])
+
+
 # step figures
 
 def test_matching_response_gives_small_error_and_lock(tmp_path):
-    path, step_at = step_run(tmp_path, MODEL * 1e12)
-    figures = loop.step_figures(path, VDD, step_at, MODEL)
+    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
+    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
     assert figures["division_errors"] == 0 and figures["sequence_errors"] == 0
     assert figures["model_error_pct"] < 0.1
     assert figures["right_sign"] == 1
@@ -77,55 +92,132 @@ def test_matching_response_gives_small_error_and_lock(tmp_path):
 def test_known_difference_and_pattern(tmp_path):
     shifted = MODEL * 1e12
     shifted[5] += 60.0
-    path, step_at = step_run(tmp_path, shifted, pattern_ps=10.0)
-    figures = loop.step_figures(path, VDD, step_at, MODEL)
+    path, closed_at, step_at = step_run(tmp_path, shifted, pattern_ps=10.0)
+    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
     # 60 ps of 500 plus the pattern's share, and the pattern's p-p over the 11 edges before the step
     assert 10.0 <= figures["model_error_pct"] <= 16.0
     assert 15.0 <= figures["phase_error_pp_ps"] <= 20.0
 
 
+def test_window_opens_once_the_closing_transient_has_gone(tmp_path):
+    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
+    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
+    assert figures["window_start_cycles"] == 0 and figures["drift_ps"] == pytest.approx(0.0, abs=0.05)
+
+    # 60, 30 and 15 ps on the first three edges after the close: every window that holds one is refused
+    before = CLOSED + loop.BEFORE_CYCLES + 5
+    count = before + loop.AFTER_CYCLES + 2
+    errors = np.full(count + 1, 12.0)
+    errors[CLOSED:CLOSED + 3] += [60.0, 30.0, 15.0]
+    errors[before:before + loop.AFTER_CYCLES] += MODEL[:loop.AFTER_CYCLES] * 1e12
+    ratios = synthetic.accumulate(12, 24248, 777, count)
+    vctrl = np.full(count + 1, 0.75)
+    vctrl[before:] += np.linspace(0, 0.01, count + 1 - before)
+    path, ref = write_run(tmp_path / "late.txt", ratios, errors, vctrl)
+    figures = loop.step_figures(path, VDD, ref[CLOSED] - 5e-9, ref[before] - 5e-9, MODEL)
+    assert figures["window_start_cycles"] == 3
+    assert figures["phase_error_pp_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("drift", [25.0, -25.0])
+def test_run_that_drifts_up_to_the_step_raises(tmp_path, drift):
+    # 25 ps over the 15 edges is 1.8 ps an edge, so every window drifts by 10.7 ps
+    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12, drift_ps=drift)
+    with pytest.raises(loop.BenchError, match="drifts"):
+        loop.step_figures(path, VDD, closed_at, step_at, MODEL)
+
+
+def test_small_drift_opens_the_first_window(tmp_path):
+    # 4 ps over 15 edges drifts by 1.7 ps in any window of 11
+    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12, drift_ps=4.0)
+    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
+    assert figures["window_start_cycles"] == 0
+    assert figures["drift_ps"] == pytest.approx(-4.0 * 6 / 14, abs=0.05)
+
+
 def test_response_of_the_wrong_sign_is_caught(tmp_path):
-    path, step_at = step_run(tmp_path, -MODEL * 1e12, rising=False)
-    figures = loop.step_figures(path, VDD, step_at, MODEL)
+    path, closed_at, step_at = step_run(tmp_path, -MODEL * 1e12, rising=False)
+    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
     assert figures["right_sign"] == 0
     assert figures["model_error_pct"] > 150
 
 
 def test_falling_control_voltage_is_the_wrong_sign(tmp_path):
-    path, step_at = step_run(tmp_path, MODEL * 1e12, rising=False)
-    assert loop.step_figures(path, VDD, step_at, MODEL)["right_sign"] == 0
+    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12, rising=False)
+    assert loop.step_figures(path, VDD, closed_at, step_at, MODEL)["right_sign"] == 0
 
 
 def test_division_slip_before_the_step_is_counted(tmp_path):
-    before = loop.BEFORE_CYCLES + 4
+    before = CLOSED + loop.BEFORE_CYCLES + 5
     count = before + loop.AFTER_CYCLES + 2
     ratios = synthetic.accumulate(12, 24248, 777, count)
     clock_ratios = list(ratios)
     clock_ratios[before - 3] += 1
     errors = np.full(count + 1, 12.0)
-    errors[before:before + loop.AFTER_CYCLES] += MODEL * 1e12
+    errors[before:before + loop.AFTER_CYCLES] += MODEL[:loop.AFTER_CYCLES] * 1e12
     path, ref = write_run(tmp_path / "run.txt", ratios, errors, np.full(count + 1, 0.75), clock_ratios)
-    figures = loop.step_figures(path, VDD, ref[before] - 5e-9, MODEL)
+    figures = loop.step_figures(path, VDD, ref[CLOSED] - 5e-9, ref[before] - 5e-9, MODEL)
     assert figures["division_errors"] == 1
 
 
 def test_run_too_short_after_the_step_raises(tmp_path):
-    path, step_at = step_run(tmp_path, MODEL * 1e12)
+    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
     with pytest.raises(loop.BenchError, match="after"):
-        loop.step_figures(path, VDD, step_at + 10 * PERIOD, MODEL)
+        loop.step_figures(path, VDD, closed_at, step_at + 10 * PERIOD, MODEL)
 
 
 def test_missing_column_raises(tmp_path):
-    path, step_at = step_run(tmp_path, MODEL * 1e12)
+    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
     lines = path.read_text().split("\n")
     names = lines[0].split()
     keep = [index for index, name in enumerate(names) if name != "v(xcore.mmd_clk)"]
     path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()))
     with pytest.raises(loop.BenchError, match="mmd_clk"):
-        loop.step_figures(path, VDD, step_at, MODEL)
+        loop.step_figures(path, VDD, closed_at, step_at, MODEL)
 
 
 # agreement
+
+def test_crossing_is_interpolated_and_bounded():
+    assert loop.crossing([-500.0, -100.0, 300.0]) == pytest.approx(1.25)
+    assert loop.crossing([-500.0, -100.0, -50.0]) == 3.0
+    assert loop.crossing([10.0, -100.0, 50.0]) == 0.0
+    with pytest.raises(loop.BenchError):
+        loop.crossing([-500.0, np.nan, 50.0])
+
+
+def test_crossing_error_is_a_share_of_the_model_crossing():
+    model = np.array([-500.0, -300.0, -100.0, 100.0, 50.0])
+    late = np.array([-500.0, -400.0, -200.0, 0.0, 50.0])
+    assert loop.crossing_error_pct(late, model) == pytest.approx(100 * 0.5 / 2.5)
+    assert loop.crossing_error_pct(model, model) == 0.0
+    with pytest.raises(loop.BenchError):
+        loop.crossing_error_pct(model, late[:3])
+
+
+def scaled(**factors):
+    changed = dataclasses.replace(LOOP, **{name: getattr(LOOP, name) * factor for name, factor in factors.items()})
+    return changed.respond(np.full(loop.AFTER_CYCLES, -loop.STEP_S)) * 1e12
+
+
+def worst_pct(response):
+    expected = loop.compared_cycles(MODEL * 1e12)
+    return max(loop.agreement_pct(response, expected, loop.STEP_S * 1e12), loop.crossing_error_pct(response, expected))
+
+
+@pytest.mark.parametrize("factors", [dict(icp=0.9), dict(icp=1.1), dict(c1=2.0)])
+def test_nearby_loops_agree(factors):
+    assert worst_pct(scaled(**factors)) < 20
+
+
+@pytest.mark.parametrize("factors", [
+    dict(icp=0.7), dict(icp=1.47), dict(c1=0.3), dict(c1=20.0),
+    pytest.param(dict(c1=0.5), marks=pytest.mark.xfail(
+        strict=True, reason="half of C1 moves the crossing by 14 % and the response by 10 % of the step")),
+])
+def test_wrong_loops_disagree(factors):
+    assert worst_pct(scaled(**factors)) > 20
+
 
 def test_agreement_is_the_largest_difference_in_either_order():
     model = np.array([-500.0, -300.0, -100.0, 0.0])
@@ -183,11 +275,14 @@ def test_aligned_schedule_closes_late_and_counts_from_the_close():
     assert plan.step == loop.STEP_S
 
 
-def test_whole_run_schedule_leaves_the_logic_alone():
-    plan = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, aligned=False)
-    assert plan.close_late == 0 and plan.align_edges == 0 and plan.kick == 0.0
-    assert (plan.step_cycles, plan.stop_cycles, plan.step) == (loop.WHOLE_STEP_EDGE, loop.WHOLE_STOP_EDGE,
-                                                               loop.WHOLE_STEP_S)
+def test_runs_without_a_step_are_aligned_and_end_where_asked():
+    aligned = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START)
+    plan = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, loop.WHOLE_STOP_CYCLES)
+    assert (plan.close_late, plan.align_edges, plan.check) == (aligned.close_late, aligned.align_edges, aligned.check)
+    assert (plan.step, plan.stop_cycles) == (0.0, loop.WHOLE_STOP_CYCLES)
+    assert plan.step_cycles < plan.stop_cycles
+    assert loop.WHOLE_STOP_CYCLES >= 200
+    assert loop.SETTLE_STOP_CYCLES >= loop.SETTLE_MARGIN_CYCLES + loop.lock.CYCLES + 1
 
 
 def test_check_time_stays_inside_the_low_half_period():
@@ -206,15 +301,6 @@ def test_reference_pulse_edges_and_alignment_window():
     # the reference must still be low at the check time after either shift
     assert low == pytest.approx(6e-9 - PERIOD / 2 + loop_decks.ALIGN_MARGIN_S)
     assert high == pytest.approx(6e-9 - loop_decks.EDGE_S - loop_decks.ALIGN_MARGIN_S)
-
-
-def test_reference_edges_move_by_the_step_after_it():
-    plain = loop_decks.reference_pwl(VDD, 200e-9)
-    late = loop_decks.reference_pwl(VDD, 200e-9, 100e-9, 0.5e-9)
-    times = lambda text: np.array([float(word) for word in text.split()[0::2]])
-    assert np.all(times(late)[times(plain) < 100e-9] == times(plain)[times(plain) < 100e-9])
-    moved = times(late)[times(plain) >= 100e-9] - times(plain)[times(plain) >= 100e-9]
-    assert moved[moved > 0] == pytest.approx(0.5e-9)
 
 
 def test_phase_core_replaces_the_ring_and_divider():
@@ -269,10 +355,18 @@ def test_transistor_deck_moves_the_reference_three_times_when_aligned(tmp_path):
     assert "stop when v(xcore.fb) > 0.9" in text
     assert f"{loop_decks.coarse_limit():.6e}" in text
     assert text.splitlines()[0].startswith("* cadfrac loop bench")
-    whole = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, aligned=False)
-    text = loop_decks.transistor_deck(tmp_path, "header.spice", "cells.spice", VDD, 618.5e6, 0.64, 0.64, whole,
-                                      "run.txt")
-    assert text.count("alter @vref[pulse]") == 1 and "xcore.fb) >" not in text
+    assert loop_decks.XTRTOL in text and "v(xcore.mmd_clk)" in text
+
+
+def test_settling_deck_is_aligned_on_the_phase_core(tmp_path):
+    plan = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, loop.SETTLE_STOP_CYCLES)
+    fit = dict(volts=[0.5, 0.7], hertz=[640e6, 600e6], divider_delay=0.2e-9, first_ratio=12)
+    text = loop_decks.settling_deck(tmp_path, "header.spice", "cells.spice", VDD, fit, 0.64, 0.64, plan)
+    assert "cadfrac_core_phase" in text and (tmp_path / "core_phase.spice").exists()
+    assert text.count("alter @vref[pulse]") == 3 and "stop when v(xcore.fb) > 0.9" in text
+    # the tight trtol that XSPICE sets, a 0.5 ns step limit and no divider clock in the phase core
+    assert loop_decks.XTRTOL not in text and "mmd_clk" not in text
+    assert "tran 0.125n" in text.replace("1.25e-10", "0.125n") and " 5e-10\n" in text
 
 
 LOG = """Circuit: * cadfrac loop bench: settling run
