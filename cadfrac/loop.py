@@ -386,7 +386,7 @@ def lock_point(setup, band, curve, target, channel=loop_fit.CHANNEL):
     first = loop_fit.start_figures(setup.folder / "start.txt", setup.vdd, ratio)
 
     # The ring's start-up lifts vctrl by the jump, and C1 then shares it through R1. With vctrl preset
-    # that far below C1 nothing is shared, so no kick is left for the loop to take out.
+    # that far below C1 little is left to share, so the loop can close early.
     try:
         _, c1, c2 = model_fit.filter_values(setup.folder / "filter.txt")
     except model_fit.FitError as error:

@@ -23,8 +23,10 @@ the band scan and the lock-point deck.
 - every band's frequency at the search tap, with divbuf, the MMD and outbuf as loads;
 - the chosen band's tuning curve across the control window;
 - the DTC's delay at codes 0 and 255 at every span trim, driven by refbuf and loaded by the PFD;
-- the ring and divider started at the lock voltage (the lock-point deck), for the ring's own
-  frequency there, the phase that its start-up kick adds, and the divider's delay;
+- the ring and divider started at the lock voltage (the lock-point deck), for the jump that the
+  ring's start-up puts on vctrl, the phase that this kick adds, and the divider's delay;
+- the lock-point deck again, with vctrl preset below C1 by that jump, for the ring's own frequency
+  and what is left of the kick as the transistor run starts;
 - the pump's source and sink currents at the chosen trim, with vctrl held at the lock voltage.
 
 The DTC scan is the longest deck and runs beside the ring decks, which follow one another because
@@ -40,6 +42,15 @@ and sets the word 1 ns later. The word register is clocked only once the divider
 count after release comes from its power-up state, not from the word on the pins. That count has
 differed between runs of the same corner, so the transistor run does not rely on it.
 
+The ring's start-up lifts vctrl above C1 (by 38.5 mV at tt), and C1 then shares that charge through
+R1 over some 100 ns. A loop closed while that is going on has to take the rest out as a phase
+excursion. We therefore preset vctrl below C1 by the measured jump, so that both sit at the same
+level once the ring runs. The jump is read from vctrl and C1 directly, because the exponential fit of
+the kick's phase comes out with too short a time constant and would put it at 57 mV at tt. The
+preset deck measures what is left of the kick, which the fine alignment allows for. At tt it left
+31.9 ps at the first fb edge against 161.7 ps without the preset, and ran at 617.97 MHz against
+617.93 MHz.
+
 Settling run
 ------------
 
@@ -47,12 +58,17 @@ Refbuf, DTC, PFD, pump, filter and bias are transistors and the logic runs in Ic
 d_cosim. The ring and divider are replaced by a phase-domain model: the divider's phase integrates
 f(vctrl)/N from the fitted curve, fb rises where that phase passes a whole number, one divider delay
 later, and the word on the pins is latched at each crossing. No node runs at the ring's rate, so
-the time step is set by the reference edges alone.
+the time step is set by the reference edges alone (0.5 ns at most).
 
-The run starts from the calibrated lock voltage on vctrl and C1, with the ladder held off and the
-ring and divider released 2 ns after a reference edge. A 1 ns step is applied at 0.4 us, and lock
-is judged over the last 40 reference cycles, which must start at least 0.6 us after the step and end
-at the end of the run (1.85 us). It runs beside the transistor run.
+The run starts from the calibrated lock voltage on vctrl and C1, with the ladder held off, and uses
+the transistor run's control script, so its reference is aligned onto fb in the same way before the
+loop closes. It has no step. The phase error at the first detector edge after closing must be
+within 0.2 ns (``settle_start_error_ps``). Lock is judged over the last 40 reference cycles, which
+start 20 cycles after the loop closes, and the two halves of that window must agree in mean to
+5 ps. It runs beside the transistor run.
+
+Before this, the run started 165 ps off and took a 1 ns step at 0.4 us, and the judged window read
+the step's tail. At tt the linear model put that window's mean at 51.0 ps and the run read 50.3 ps.
 
 Icarus cannot step back in time, so when ngspice rejects a time step after the logic has already
 moved past it, d_cosim reports a time reversal. In the settling run this happens at release (37 ns),
@@ -65,27 +81,21 @@ in every other deck.
 Transistor run
 --------------
 
-Every analog block is a transistor circuit, and vctrl and C1 start at the voltage where the
-lock-point deck's ring runs at the channel's frequency. The divider's first fb edge comes wherever
-its power-up count puts it, so the control script moves the reference onto fb before the loop
-closes. It moves the reference by altering the delay of its pulse source while ref_in is low, so no
-edge is lost or doubled:
+Every analog block is a transistor circuit. C1 starts at the voltage where the preset lock-point
+deck's ring runs at the channel's frequency, and vctrl starts the jump below it. The divider's first
+fb edge comes wherever its power-up count puts it, so the control script moves the reference onto
+fb before the loop closes. It moves the reference by altering the delay of its pulse source while
+ref_in is low, so no edge is lost or doubled:
 
 #. After the first fb edge, the reference moves by up to 9.3 ns so that its next ref_dtc edges fall
    near the next fb edges (coarse alignment). The first count is not a word from the accumulator,
    and a divider that is far off its reference may pair its next word differently than in lock.
 #. On the detector edge before the loop closes, the script reads the last fb edge and its ref_dtc
-   edge and moves the reference by the difference plus the phase that the start-up kick will still
-   add (fine alignment). At least three fb edges must have passed since the first, so that the
-   divider's words pair as in lock.
-#. The pump and detector start 6 logic cycles later than the logic enables them (``CLOSE_LATE``).
-   The ring's start-up kick leaves vctrl a few mV above C1 for some 150 ns, and a loop closed on that
-   offset takes it out as a phase excursion of up to 170 ps (ss, closed 4 cycles late).
+   edge and moves the reference by the difference plus the phase that is still left of the kick
+   (fine alignment). At least one fb edge must have passed since the first.
+#. The pump and detector start 2 logic cycles later than the logic enables them (``CLOSE_LATE``).
 #. 14 reference cycles after the loop closes, the reference moves 0.5 ns late (the step), and the
-   run ends 16 cycles after that.
-
-The kick's phase is fitted on the lock-point deck as A exp(-t / tau), with t the time from release,
-because the ring's start-up draws charge from vctrl that C1 takes some 100 ns to share.
+   run ends 26 cycles after that.
 
 The run's longest time step is a fiftieth of the ring's period. With a 25th (a copy of the tt run of
 the CI run of 61dccc1, by hand, 58 % of the time points) the ring no longer followed the lock-point
@@ -94,11 +104,36 @@ deck's fit, made at 50 steps: the fine alignment found fb 1.05 ns off its ref_dt
 peak) over the ten cycles before the step, against 5.5 ps (5.0 ps peak to peak), so the step stays
 at 50.
 
-The counts are taken from the cycle before the step to the end: every division must match the word
-on the MMD's pins, and the words must be a sequence that the accumulator makes at 12.37. The step
-response is the phase error at each edge after the step less the mean of the 11 edges before it.
-The model's response is ``cadfrac.model.loop.phase_step`` on this corner's fitted parameters, with
-the pump current measured at the calibrated trim and the lock voltage.
+The phase error is judged over 11 edges between the close and the step. The window opens at the
+first edge from which the next 11 drift by less than 2 ps. We take the drift as the mean of the
+window's last five edges less the mean of its first five. If no such window fits before the step,
+the bench fails. The counts are taken from the window's start to the end: every division must match
+the word on the MMD's pins, and the words must be a sequence that the accumulator makes at 12.37.
+
+The step response is the phase error at each edge after the step less the mean of the 11 edges
+before it. It is compared with ``cadfrac.model.loop.phase_step`` on this corner's fitted parameters,
+with the pump current measured at the calibrated trim and the lock voltage, over 26 cycles. The
+model's overshoot must peak inside them (at cycle 21 at tt). Two figures are taken, and
+``model_error_pct`` is the larger:
+
+- the largest difference of the two responses, as a share of the 0.5 ns step;
+- the difference of the times at which the two responses first reach zero, as a share of the
+  model's.
+
+On the tt fit, a loop gain of 0.7 or 1.47 times the fitted one, or C1 at 0.3 or 20 times, reads over
+20 %, and half of C1 does not (14.4 % on the crossing, 9.9 % on the difference). The test of half
+of C1 is kept as a listed miss. With the 16 cycles compared before, and no crossing, the tt fit
+passed a gain of 0.7 (17.4 %) and of 1.47 (19.8 %) and C1 at 20 times (11.3 %).
+
+Whole transistor run
+--------------------
+
+``make loop CORNER=ss`` runs the transistor run's deck with the same preset and alignment but no
+step, and ends it 200 reference cycles after the loop closes. Lock is judged over the last 40, with
+the same rules as the settling run. Before, it started from the logic's own release, 6.1 ns off,
+and stepped 1 ns at 0.88 us. With no static offset at all, the linear model gives that window a
+mean of -52.4 ps and 52.7 ps peak to peak, against the -61.1 ps and 65.2 ps that the run read, so
+the window showed the step's tail rather than an offset of the design.
 
 Figures
 -------
@@ -112,15 +147,17 @@ Figures
      - Meaning
    * - ``locked``
      - both
-     - 1 when calibration succeeded, the settling run held lock over its last 40 cycles, and the
-       transistor run's divisions match the accumulator and its step response moves the right way
+     - 1 when calibration succeeded, the settling run started within 0.2 ns and held lock over its
+       last 40 cycles, and the transistor run's divisions match the accumulator and its step
+       response moves the right way
    * - ``phase_error_pp_ps``
      - transistor
-     - peak-to-peak phase error over the 11 edges before the step, at the calibrated G
+     - peak-to-peak phase error over the first 11 edges after the close that drift by less than
+       2 ps, at the calibrated G
    * - ``model_error_pct``
      - transistor
-     - largest difference of the transistor and model responses over 16 cycles after the step, as a
-       share of the 0.5 ns step
+     - the larger of ``model_amplitude_error_pct`` and ``model_crossing_error_pct`` over 26 cycles
+       after the step
    * - ``settle_*``
      - settling
      - lock figures and the settled vctrl and C1
