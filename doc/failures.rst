@@ -698,6 +698,39 @@ Loop bench on CI's critical path
    below C1, and the window read 979 ps p-p, so locked read 0. Bypass is therefore used nowhere in the
    loop bench, and its time is still set by the transistor run.
 
+Settling run judged on its step's tail
+   The settling run started 165 ps off (tt) and took a 1 ns step at 0.4 us, and the window judged
+   0.6 us later still held the step's tail. The linear model put that window's mean at 51.0, 54.0 and
+   42.3 ps at tt, ss and ff, and the bench read 50.3, 55.0 and 45.5 ps. The run now uses the
+   transistor run's alignment, has no step, and is judged from 20 cycles after the loop closes. The
+   lock measurement also refuses a window whose two halves differ in mean by more than 5 ps.
+
+Whole run judged on its step's tail
+   ``make loop CORNER=ss`` started 6.1 ns off and stepped 1 ns at 0.88 us. With no static offset at
+   all the linear model gives its window a mean of -52.4 ps and 52.7 ps p-p, against the -61.1 ps and
+   65.2 ps that it read, so its row read the step rather than the design. The whole run is now aligned
+   as the split one is, has no step, and ends 200 cycles after the loop closes. It has not been run
+   again.
+
+Model comparison blind to the loop gain
+   The step response was compared over 16 cycles, before the overshoot's peak. On the tt fit a loop
+   gain of 0.7 times the fitted one read 17.4 % and 1.47 times 19.8 %, so both passed. The comparison
+   now covers 26 cycles, which hold the model's peak, and the zero-crossing times must also agree to
+   20 %. A gain of 0.7 then reads 37.0 %. Half of C1 still reads 14.4 % and is a listed miss of the
+   tests.
+
+Phase error read on the closing drift
+   At ss the 11 edges before the step were mostly the drift after closing (-30 ps rising to -2 ps),
+   with vctrl 3.2 mV above C1 when the loop closed, left from the ring's start-up kick. vctrl now
+   starts below C1 by the jump that the lock-point deck measures, and the window opens only at the
+   first edge from which 11 edges drift by less than 2 ps.
+
+Span scan under the DTC bench's options
+   To save time the loop's copy of the span scan was run with the DTC bench's options (reltol 5e-4
+   and KLU, against reltol 3e-4). Every span's delay moved by -5.8 to -7.4 ps and its LSB by -0.052 to
+   -0.061 ps (tt, 6.4789 to 6.4224 ps at span 7), which is more than the last printed digit. The
+   loop keeps the model bench's options.
+
 Logic sequencer, LMS and standby
 --------------------------------
 
