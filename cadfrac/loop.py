@@ -20,7 +20,6 @@ from scipy.interpolate import PchipInterpolator
 from cadfrac import lock, logic_build, loop_decks, loop_fit, phase, slots
 from cadfrac.edges import WaveformError, edges, read_wrdata
 from cadfrac.model import calibration
-from cadfrac.model import fit as model_fit
 from cadfrac.model import loop as model_loop
 
 NINT, FRAC = loop_fit.CHANNEL
@@ -30,6 +29,9 @@ TABLE_POINTS = 41
 SETTLE_MARGIN_CYCLES = 20
 SETTLE_STOP_CYCLES = SETTLE_MARGIN_CYCLES + lock.CYCLES + 2
 SETTLE_RELEASE_PS = 2000
+# The phase-domain ring has no start-up kick, so the settling run closes as early as the alignment allows.
+SETTLE_CLOSE_LATE = 2
+SETTLE_ALIGN_EDGES = 1
 SETTLE_QUIET_S = 45e-9
 START_LIMIT_PS = 200.0
 
@@ -38,13 +40,13 @@ STEP_S = 0.5e-9
 SETTLE_EDGES = 4
 BEFORE_CYCLES = 10
 AFTER_CYCLES = 26
-DRIFT_LIMIT_PS = 2.0
 RELEASE_PS = 1000
 # The divider's first count comes from the word register's power-up state, so the first fb edge may come
-# up to two periods after release. The fine alignment is made on the fb edge after it, because the
-# coarse alignment has already moved the logic's clock onto fb by then.
-CLOSE_LATE = 2
-ALIGN_EDGES = 1
+# up to three periods after release, and the fine alignment needs three more. The ring's start-up kick
+# leaves vctrl a few mV above C1 for about 150 ns, which the loop would have to take out as a phase
+# excursion, so the loop closes a little later than that needs.
+CLOSE_LATE = 6
+ALIGN_EDGES = 3
 REFBUF_S = 0.3e-9
 CHECK_MARGIN_S = 2e-9
 
@@ -240,9 +242,9 @@ STOPS = ("the loop closes before the fine alignment", "the fb edge is too early 
 
 
 def transistor(folder, setup, cal, vstart, plan, output, channel=loop_fit.CHANNEL, deck_options=None,
-               logic_options=None, vc1=None):
-    """The whole PLL on transistors from the calibrated codes, vctrl at vstart and C1 at vc1 (vstart if
-    None); deck_options and logic_options go to the deck and the logic's build unchanged."""
+               logic_options=None):
+    """The whole PLL on transistors from the calibrated codes; deck_options and logic_options go to the
+    deck and the logic's build unchanged."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     nint, frac = channel
@@ -250,8 +252,7 @@ def transistor(folder, setup, cal, vstart, plan, output, channel=loop_fit.CHANNE
                       g=cal.gain, vtap=cal.tap, release_ps=RELEASE_PS, hold_preset=1, preload=1,
                       close_late=plan.close_late, **(logic_options or {}))
     deck = loop_decks.transistor_deck(folder, setup.header, setup.netlist, setup.vdd,
-                                      calibration.frequency_of(nint, frac), vstart,
-                                      vstart if vc1 is None else vc1, plan, output,
+                                      calibration.frequency_of(nint, frac), vstart, vstart, plan, output,
                                       **(deck_options or {}))
     wall, log_text = ngspice(folder, output.replace(".txt", ".sp"), deck)
     found = {name: printed(log_text, name) for name in STEERED}
@@ -308,24 +309,8 @@ def compared_cycles(model, cycles=AFTER_CYCLES):
     return model[:cycles]
 
 
-def opened_window(errors, earliest, count=BEFORE_CYCLES + 1, limit_ps=DRIFT_LIMIT_PS):
-    """Start of the first count edges from earliest on whose drift (lock.half_difference) is under limit_ps."""
-    errors = np.asarray(errors, float)
-    drifts = []
-    for first in range(earliest, errors.size - count + 1):
-        drift = lock.half_difference(errors[first:first + count])
-        if abs(drift) < limit_ps:
-            return first, drift
-        drifts.append(drift)
-    if not drifts:
-        raise BenchError(f"fewer than {count} edges between the close and the step")
-    raise BenchError(f"the phase error drifts by {drifts[-1]:.1f} ps in the last window before the step, "
-                     f"{limit_ps:g} ps is the most a judged window may drift")
-
-
-def step_figures(path, vdd, closed_at, step_at, model):
-    """Counts, the phase error before the step once it has stopped drifting, and the step response against
-    the model."""
+def step_figures(path, vdd, step_at, model):
+    """Counts before the step, phase error at the calibrated G, and the step response against the model."""
     waves = read_loop(path, with_clock=True)
     ref = edges(waves, "xcore.ref_dtc", vdd / 2)
     fb = edges(waves, "xcore.fb", vdd / 2)
@@ -333,19 +318,16 @@ def step_figures(path, vdd, closed_at, step_at, model):
     offsets = phase.offsets(ref, fb, loop_decks.PERIOD) * 1e12
     expected = compared_cycles(np.asarray(model, float) * 1e12)
 
-    closed = np.flatnonzero((ref > closed_at) & (ref < step_at))
+    before = np.flatnonzero(ref < step_at)[-(BEFORE_CYCLES + 1):]
     after = np.flatnonzero(ref > step_at)[:expected.size]
-    if closed.size < BEFORE_CYCLES + 1 or after.size < expected.size:
-        raise BenchError(f"the transistor run has {closed.size} edges between the close and the step and "
-                         f"{after.size} after it")
-    if not np.all(np.isfinite(offsets[closed])):
+    if before.size < BEFORE_CYCLES + 1 or after.size < expected.size:
+        raise BenchError(f"the transistor run has {before.size - 1} cycles before the step and {after.size} after")
+    errors = offsets[before]
+    if not np.all(np.isfinite(errors)):
         raise BenchError("an fb edge is missing before the step")
-    first, drift = opened_window(offsets[closed], 0)
-    window = closed[first:first + BEFORE_CYCLES + 1]
-    errors = offsets[window]
 
     # divisions from the window's start to the end, against the words and the accumulator
-    judged = np.arange(window[0], after[-1] + 1)
+    judged = np.concatenate([before, after])
     _, index = phase.matched(ref[judged], fb, loop_decks.PERIOD)
     ratios = lock.expected_ratios(waves["time"], waves, fb, vdd / 2)
     counts = lock.divisions(fb[index], clock)
@@ -353,9 +335,8 @@ def step_figures(path, vdd, closed_at, step_at, model):
     division_errors = int(np.sum((np.diff(index) != 1) | (counts != words)))
     sequence_errors = int(lock.accumulator_mismatches(words, NINT, FRAC).min())
 
-    # step response, each edge less the mean of the edges just before the step
-    baseline = offsets[closed[-(BEFORE_CYCLES + 1):]].mean()
-    response = offsets[after] - baseline
+    # step response, each edge less the mean before the step
+    response = offsets[after] - errors.mean()
     if not np.all(np.isfinite(response)):
         raise BenchError("an fb edge is missing after the step")
     amplitude = agreement_pct(response, expected, STEP_S * 1e12)
@@ -367,7 +348,7 @@ def step_figures(path, vdd, closed_at, step_at, model):
     right_sign = correction > 0.25 * STEP_S * 1e12 and vctrl[8] > vctrl[0]
     return dict(division_errors=division_errors, sequence_errors=sequence_errors,
                 phase_error_pp_ps=float(errors.max() - errors.min()), phase_error_mean_ps=float(errors.mean()),
-                drift_ps=drift, window_start_cycles=first, correction_ps=correction, right_sign=int(right_sign),
+                drift_ps=lock.half_difference(errors), correction_ps=correction, right_sign=int(right_sign),
                 amplitude_error_pct=amplitude, crossing_error_pct=timing, model_error_pct=max(amplitude, timing),
                 response=response, expected=expected)
 
@@ -375,48 +356,31 @@ def step_figures(path, vdd, closed_at, step_at, model):
 # the bench
 
 def lock_point(setup, band, curve, target, channel=loop_fit.CHANNEL):
-    """Lock voltage on the band's curve, and the lock-point deck there twice: from that voltage on both
-    filter nodes, and again with vctrl preset below C1 by the first run's jump."""
+    """Lock voltage on the band's curve, and the lock-point deck's start figures there."""
     _, dense, dense_hz = curve
     vlock = float(np.interp(-target, -dense_hz, dense))
     ratio = hold_ratio(channel)
-    max_step = 1 / (50 * target)
-    deck = loop_fit.start_deck(setup, band, vlock, ratio, max_step, target)
+    deck = loop_fit.start_deck(setup, band, vlock, ratio, 1 / (50 * target), target)
     walls = setup.run({"start.sp": deck}, 1)
-    first = loop_fit.start_figures(setup.folder / "start.txt", setup.vdd, ratio)
-
-    # The ring's start-up lifts vctrl by the jump, and C1 then shares it through R1. With vctrl preset
-    # that far below C1 little is left to share, so the loop can close early.
-    try:
-        _, c1, c2 = model_fit.filter_values(setup.folder / "filter.txt")
-    except model_fit.FitError as error:
-        raise BenchError(str(error)) from None
-    jump = first["jump"]
-    settled = vlock + jump * c2 / (c1 + c2)
-    deck = loop_fit.start_deck(setup, band, settled - jump, ratio, max_step, target, "preset.txt", vc1=settled)
-    walls.update(setup.run({"preset.sp": deck}, 1))
-    preset = loop_fit.start_figures(setup.folder / "preset.txt", setup.vdd, ratio)
-    return vlock, dict(first=first, preset=preset, jump=jump, settled=settled), walls
+    return vlock, loop_fit.start_figures(setup.folder / "start.txt", setup.vdd, ratio), walls
 
 
 def fits_and_codes(setup, channel=loop_fit.CHANNEL):
-    """Block fits, the lock-point decks and calibration at channel: everything the transistor runs start from."""
+    """Block fits, the lock-point deck and calibration at channel: everything the transistor runs start from."""
     target = calibration.frequency_of(*channel)
     started = time.monotonic()
     params, band, table, walls, point = loop_fit.first_fits(
         setup, lambda band, curve: lock_point(setup, band, smooth_curve(*curve), target, channel), channel)
-    vguess, decks, _ = point
-    start = decks["preset"]
+    vguess, start, _ = point
     cal, vlock = calibrate(params, band, channel)
-    # The preset deck settled near C1's start; the ring's own frequency there moves the lock voltage by
-    # the local Kvco, and vctrl starts the jump below it.
-    kvco = params.slope(decks["settled"], cal.band)
+    # The start deck ran at the lock voltage of the smooth curve; the ring's own frequency there moves the
+    # start voltage by the local Kvco.
+    kvco = params.slope(vguess, cal.band)
     if not kvco < 0:
-        raise BenchError(f"band {cal.band} is flat at {decks['settled']:.3f} V")
-    vstart = decks["settled"] + (target - start["frequency"]) / kvco
-    return dict(params=params, table=table, cal=cal, vlock=vlock, vguess=vguess, start=start, first=decks["first"],
-                vstart=vstart, vctrl_start=vstart - decks["jump"], kvco=kvco, walls=walls,
-                wall=time.monotonic() - started)
+        raise BenchError(f"band {cal.band} is flat at {vguess:.3f} V")
+    vstart = vguess + (target - start["frequency"]) / kvco
+    return dict(params=params, table=table, cal=cal, vlock=vlock, vguess=vguess, start=start, vstart=vstart, kvco=kvco,
+                walls=walls, wall=time.monotonic() - started)
 
 
 def code_figures(found):
@@ -425,12 +389,10 @@ def code_figures(found):
             ("cal_g", cal.gain / calibration.GAIN_ONE), ("cal_ok", int(cal.ok)), ("cal_vlock_v", found["vlock"]),
             ("fit_dtc_lsb_ps", table[cal.span][1] * 1e12), ("fit_r1_kohm", params.r1 / 1e3),
             ("fit_c1_pf", params.c1 * 1e12), ("fit_c2_pf", params.c2 * 1e12),
-            ("start_kick_ps", found["first"]["kick_phase"] * 1e12),
-            ("start_kick_tau_ns", found["first"]["kick_tau"] * 1e9), ("start_jump_mv", found["first"]["jump"] * 1e3),
             ("start_latency_ns", start["latency"] * 1e9), ("start_frequency_mhz", start["frequency"] / 1e6),
-            ("start_preset_kick_ps", start["kick_phase"] * 1e12),
+            ("start_kick_ps", start["kick_phase"] * 1e12), ("start_kick_tau_ns", start["kick_tau"] * 1e9),
             ("start_divider_delay_ps", start["divider_delay"] * 1e12),
-            ("start_vctrl_v", found["vctrl_start"]), ("start_vc1_v", found["vstart"])]
+            ("start_vctrl_v", found["vstart"])]
 
 
 def split_run(setup):
@@ -440,7 +402,8 @@ def split_run(setup):
     cal, table, start = found["cal"], found["table"], found["start"]
     report = code_figures(found)
     plan = schedule(cal, table, start)
-    settle_plan = dataclasses.replace(schedule(cal, table, start, SETTLE_STOP_CYCLES), kick=0.0, kick_tau=1.0)
+    settle_plan = dataclasses.replace(schedule(cal, table, start, SETTLE_STOP_CYCLES), kick=0.0, kick_tau=1.0,
+                                      close_late=SETTLE_CLOSE_LATE, align_edges=SETTLE_ALIGN_EDGES)
     curve = smooth_curve(found["params"].tuning_vctrl[cal.band], found["params"].tuning_hz[cal.band])
 
     # The settling run and then the pump's current beside the transistor run.
@@ -452,8 +415,8 @@ def split_run(setup):
 
     with ThreadPoolExecutor(2) as pool:
         side = pool.submit(settling_then_pump)
-        run = pool.submit(transistor, setup.folder / "transistor", setup, cal, found["vctrl_start"], plan,
-                          "transistor.txt", vc1=found["vstart"])
+        run = pool.submit(transistor, setup.folder / "transistor", setup, cal, found["vstart"], plan,
+                          "transistor.txt")
         settle_figures, settle_wall, pump_wall = side.result()
         run_wall, printed_values = run.result()
 
@@ -463,8 +426,7 @@ def split_run(setup):
     params = found["params"]
     model = model_loop.phase_step(params, NINT, FRAC, STEP_S, AFTER_CYCLES + 1)
     linear = model_loop.at_channel(params, NINT, FRAC)
-    step = step_figures(setup.folder / "transistor" / "transistor.txt", setup.vdd, printed_values["closed_at_s"],
-                        printed_values["step_at_s"], model)
+    step = step_figures(setup.folder / "transistor" / "transistor.txt", setup.vdd, printed_values["step_at_s"], model)
     transistor_ok = step["division_errors"] == 0 and step["sequence_errors"] == 0 and step["right_sign"] == 1
     report += [("transistor_first_fb_after_release_ns",
                 (printed_values["first_fb_s"] - printed_values["released_at_s"]) * 1e9),
@@ -476,8 +438,7 @@ def split_run(setup):
                ("transistor_division_errors", step["division_errors"]),
                ("transistor_sequence_errors", step["sequence_errors"]),
                ("transistor_phase_error_mean_ps", step["phase_error_mean_ps"]),
-               ("transistor_window_start_cycles", step["window_start_cycles"]),
-               ("transistor_drift_ps", step["drift_ps"]),
+               ("transistor_drift_before_step_ps", step["drift_ps"]),
                ("model_amplitude_error_pct", step["amplitude_error_pct"]),
                ("model_crossing_error_pct", step["crossing_error_pct"]),
                ("transistor_correction_ps", step["correction_ps"]), ("transistor_right_sign", step["right_sign"]),
@@ -506,7 +467,7 @@ def whole_run(setup):
     cal, table, start = found["cal"], found["table"], found["start"]
     plan = schedule(cal, table, start, WHOLE_STOP_CYCLES)
     folder = setup.folder / "whole"
-    wall, printed_values = transistor(folder, setup, cal, found["vctrl_start"], plan, "whole.txt", vc1=found["vstart"])
+    wall, printed_values = transistor(folder, setup, cal, found["vstart"], plan, "whole.txt")
     vdd = setup.vdd
     waves = read_loop(folder / "whole.txt", with_clock=True)
     ref, fb = edges(waves, "xcore.ref_dtc", vdd / 2), edges(waves, "xcore.fb", vdd / 2)

@@ -25,7 +25,6 @@ KICK_FLOOR_S = 4e-12
 START_EDGES = 11
 START_FIT_FROM = 4
 START_MARGIN_S = 3e-9
-JUMP_S = 10e-9
 
 
 class FitError(RuntimeError):
@@ -213,8 +212,8 @@ def detector_fit(setup, params, trim, vlock):
 
 # the ring and divider at the lock voltage, started as in the core
 
-def start_deck(setup, band, vctrl, ratio, max_step, frequency, output="start.txt", vc1=None):
-    """Ring, buffers, MMD and loop filter as they sit in the core, from vctrl on vctrl and C1 (or vc1 on C1).
+def start_deck(setup, band, vctrl, ratio, max_step, frequency, output="start.txt"):
+    """Ring, buffers, MMD and loop filter as they sit in the core, from vctrl on both filter nodes.
 
     vco_en and div_en rise together at START_RELEASE_S, each through its own kit buffer, and the MMD
     holds one word. The pump is left out: it is off for the first cycles of a run, and its drain adds
@@ -250,7 +249,7 @@ def start_deck(setup, band, vctrl, ratio, max_step, frequency, output="start.txt
               "xfabric clk_out 0 0 vdd vdd fabric_clk sky130_fd_sc_hd__buf_8", "cfabric clk_out 0 50f",
               "* the detector's flop as fb's load",
               "xload fb vdd vdd 0 0 vdd vdd load_q sky130_fd_sc_hd__dfrtp_1", "",
-              f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl if vc1 is None else vc1:.6f}", ".option klu",
+              f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f}", ".option klu",
               ".control", "set wr_singlescale", "set wr_vecnames", "save mmd_clk fb div_en vctrl vc1",
               f"tran {max_step / 4:.4g} {stop:.6g} 0 {max_step:.4g}",
               f"wrdata {output} v(mmd_clk) v(fb) v(div_en) v(vctrl) v(vc1)", "quit", ".endc", ".end"]
@@ -271,11 +270,10 @@ def divider_delay(time, clock, fb, vdd):
 def start_figures(path, vdd, ratio):
     """What the lock-point deck shows: delay from div_en to the first fb edge, the ring's frequency once the
     start-up kick has gone into C1, the phase that the kick still adds after the first edge, and the divider's
-    delay. The kick is the charge that the ring's gates take from vctrl as it starts, and jump the most
-    that it lifts vctrl above C1 in the first JUMP_S."""
+    delay. The kick is the charge that the ring's gates take from vctrl as it starts."""
     try:
         waves = read_wrdata(path)
-        missing = [name for name in ("mmd_clk", "fb", "div_en", "vctrl", "vc1") if name not in waves]
+        missing = [name for name in ("mmd_clk", "fb", "div_en") if name not in waves]
         if missing:
             raise FitError(f"{path}: no column {', '.join(missing)}")
         time = waves["time"]
@@ -293,10 +291,7 @@ def start_figures(path, vdd, ratio):
     period, line = np.polyfit(index[later], fb[later], 1)
     residual = fb[later] - (line + period * index[later])
     amplitude, tau = kick_decay(fb[~later] - release[0], line + period * index[~later] - fb[~later])
-    early = (time >= release[0]) & (time <= release[0] + JUMP_S)
-    lift = waves["vctrl"][early] - waves["vc1"][early]
     return {"latency": float(fb[0] - release[0]), "frequency": float(ratio / period),
-            "jump": float(lift[np.argmax(np.abs(lift))]),
             "kick_phase": float(line - fb[0]), "kick_amplitude": amplitude, "kick_tau": tau,
             "fit_residual": float(np.max(np.abs(residual))),
             "divider_delay": divider_delay(time, waves["mmd_clk"], waves["fb"], vdd)}

@@ -40,24 +40,21 @@ def write_run(path, ratios, errors_ps, vctrl, clock_ratios=None):
     return path, ref
 
 
-LOOP = model_loop.Loop(icp=55e-6, kvco=185e6, n=12.37, r1=11.5e3, c1=60e-12, c2=2.4e-12)
+# the loop bench's fits at tt
+LOOP = model_loop.Loop(icp=45.6e-6, kvco=211.9e6, n=12.37, r1=11.49e3, c1=60.06e-12, c2=2.42e-12)
 MODEL = LOOP.respond(np.full(loop.AFTER_CYCLES + 1, -loop.STEP_S))
-CLOSED = 4
 
 
-def step_run(tmp_path, response_ps, pattern_ps=0.0, clock_ratios=None, rising=True, drift_ps=0.0):
-    """A run closed at edge CLOSED with the step before edge `before`; drift_ps falls away linearly over
-    the edges between them."""
-    before = CLOSED + loop.BEFORE_CYCLES + 5
+def step_run(tmp_path, response_ps, pattern_ps=0.0, clock_ratios=None, rising=True):
+    before = loop.BEFORE_CYCLES + 4
     count = before + loop.AFTER_CYCLES + 2
     ratios = synthetic.accumulate(12, 24248, 777, count)
     errors = np.full(count + 1, 12.0) + pattern_ps * np.sin(np.arange(count + 1))
-    errors[CLOSED:before] += drift_ps * np.linspace(1, 0, before - CLOSED)
     errors[before:before + loop.AFTER_CYCLES] += response_ps[:loop.AFTER_CYCLES]
     vctrl = np.full(count + 1, 0.75)
     vctrl[before:] += np.linspace(0, 0.01 if rising else -0.01, count + 1 - before)
     path, ref = write_run(tmp_path / "run.txt", ratios, errors, vctrl, clock_ratios)
-    return path, ref[CLOSED] - 5e-9, ref[before] - 5e-9
+    return path, ref[before] - 5e-9
 
 
 # the model's response as the bench uses it
@@ -80,8 +77,8 @@ def test_compared_cycles_hold_the_overshoot_peak():
 # step figures
 
 def test_matching_response_gives_small_error_and_lock(tmp_path):
-    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
-    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
+    path, step_at = step_run(tmp_path, MODEL * 1e12)
+    figures = loop.step_figures(path, VDD, step_at, MODEL)
     assert figures["division_errors"] == 0 and figures["sequence_errors"] == 0
     assert figures["model_error_pct"] < 0.1
     assert figures["right_sign"] == 1
@@ -92,63 +89,27 @@ def test_matching_response_gives_small_error_and_lock(tmp_path):
 def test_known_difference_and_pattern(tmp_path):
     shifted = MODEL * 1e12
     shifted[5] += 60.0
-    path, closed_at, step_at = step_run(tmp_path, shifted, pattern_ps=10.0)
-    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
+    path, step_at = step_run(tmp_path, shifted, pattern_ps=10.0)
+    figures = loop.step_figures(path, VDD, step_at, MODEL)
     # 60 ps of 500 plus the pattern's share, and the pattern's p-p over the 11 edges before the step
     assert 10.0 <= figures["model_error_pct"] <= 16.0
     assert 15.0 <= figures["phase_error_pp_ps"] <= 20.0
 
 
-def test_window_opens_once_the_closing_transient_has_gone(tmp_path):
-    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
-    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
-    assert figures["window_start_cycles"] == 0 and figures["drift_ps"] == pytest.approx(0.0, abs=0.05)
-
-    # 60, 30 and 15 ps on the first three edges after the close: every window that holds one is refused
-    before = CLOSED + loop.BEFORE_CYCLES + 5
-    count = before + loop.AFTER_CYCLES + 2
-    errors = np.full(count + 1, 12.0)
-    errors[CLOSED:CLOSED + 3] += [60.0, 30.0, 15.0]
-    errors[before:before + loop.AFTER_CYCLES] += MODEL[:loop.AFTER_CYCLES] * 1e12
-    ratios = synthetic.accumulate(12, 24248, 777, count)
-    vctrl = np.full(count + 1, 0.75)
-    vctrl[before:] += np.linspace(0, 0.01, count + 1 - before)
-    path, ref = write_run(tmp_path / "late.txt", ratios, errors, vctrl)
-    figures = loop.step_figures(path, VDD, ref[CLOSED] - 5e-9, ref[before] - 5e-9, MODEL)
-    assert figures["window_start_cycles"] == 3
-    assert figures["phase_error_pp_ps"] == pytest.approx(0.0, abs=0.05)
-
-
-@pytest.mark.parametrize("drift", [25.0, -25.0])
-def test_run_that_drifts_up_to_the_step_raises(tmp_path, drift):
-    # 25 ps over the 15 edges is 1.8 ps an edge, so every window drifts by 10.7 ps
-    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12, drift_ps=drift)
-    with pytest.raises(loop.BenchError, match="drifts"):
-        loop.step_figures(path, VDD, closed_at, step_at, MODEL)
-
-
-def test_small_drift_opens_the_first_window(tmp_path):
-    # 4 ps over 15 edges drifts by 1.7 ps in any window of 11
-    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12, drift_ps=4.0)
-    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
-    assert figures["window_start_cycles"] == 0
-    assert figures["drift_ps"] == pytest.approx(-4.0 * 6 / 14, abs=0.05)
-
-
 def test_response_of_the_wrong_sign_is_caught(tmp_path):
-    path, closed_at, step_at = step_run(tmp_path, -MODEL * 1e12, rising=False)
-    figures = loop.step_figures(path, VDD, closed_at, step_at, MODEL)
+    path, step_at = step_run(tmp_path, -MODEL * 1e12, rising=False)
+    figures = loop.step_figures(path, VDD, step_at, MODEL)
     assert figures["right_sign"] == 0
     assert figures["model_error_pct"] > 150
 
 
 def test_falling_control_voltage_is_the_wrong_sign(tmp_path):
-    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12, rising=False)
-    assert loop.step_figures(path, VDD, closed_at, step_at, MODEL)["right_sign"] == 0
+    path, step_at = step_run(tmp_path, MODEL * 1e12, rising=False)
+    assert loop.step_figures(path, VDD, step_at, MODEL)["right_sign"] == 0
 
 
 def test_division_slip_before_the_step_is_counted(tmp_path):
-    before = CLOSED + loop.BEFORE_CYCLES + 5
+    before = loop.BEFORE_CYCLES + 4
     count = before + loop.AFTER_CYCLES + 2
     ratios = synthetic.accumulate(12, 24248, 777, count)
     clock_ratios = list(ratios)
@@ -156,24 +117,24 @@ def test_division_slip_before_the_step_is_counted(tmp_path):
     errors = np.full(count + 1, 12.0)
     errors[before:before + loop.AFTER_CYCLES] += MODEL[:loop.AFTER_CYCLES] * 1e12
     path, ref = write_run(tmp_path / "run.txt", ratios, errors, np.full(count + 1, 0.75), clock_ratios)
-    figures = loop.step_figures(path, VDD, ref[CLOSED] - 5e-9, ref[before] - 5e-9, MODEL)
+    figures = loop.step_figures(path, VDD, ref[before] - 5e-9, MODEL)
     assert figures["division_errors"] == 1
 
 
 def test_run_too_short_after_the_step_raises(tmp_path):
-    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
+    path, step_at = step_run(tmp_path, MODEL * 1e12)
     with pytest.raises(loop.BenchError, match="after"):
-        loop.step_figures(path, VDD, closed_at, step_at + 10 * PERIOD, MODEL)
+        loop.step_figures(path, VDD, step_at + 10 * PERIOD, MODEL)
 
 
 def test_missing_column_raises(tmp_path):
-    path, closed_at, step_at = step_run(tmp_path, MODEL * 1e12)
+    path, step_at = step_run(tmp_path, MODEL * 1e12)
     lines = path.read_text().split("\n")
     names = lines[0].split()
     keep = [index for index, name in enumerate(names) if name != "v(xcore.mmd_clk)"]
     path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines if line.strip()))
     with pytest.raises(loop.BenchError, match="mmd_clk"):
-        loop.step_figures(path, VDD, closed_at, step_at, MODEL)
+        loop.step_figures(path, VDD, step_at, MODEL)
 
 
 # agreement

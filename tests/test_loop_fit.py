@@ -74,9 +74,8 @@ def test_divider_delay_from_the_last_clock_edge():
     assert found == pytest.approx(230e-12, abs=1e-12)
 
 
-def start_run(path, latency, period, kick, edges=12, delay=210e-12, ratio=12, jump=0.0):
-    """A lock-point run: fb edges period apart from latency after div_en, the first kick early, and vctrl
-    lifted above C1 by jump at release, falling away over 30 ns."""
+def start_run(path, latency, period, kick, edges=12, delay=210e-12, ratio=12):
+    """A lock-point run: fb edges period apart from latency after div_en, the first kick early."""
     release = loop_fit.START_RELEASE_S
     fb = release + latency + period * np.arange(edges)
     fb[:loop_fit.START_FIT_FROM] -= kick * np.linspace(1, 0.25, loop_fit.START_FIT_FROM)
@@ -84,9 +83,8 @@ def start_run(path, latency, period, kick, edges=12, delay=210e-12, ratio=12, ju
     fb[1:] += kick
     clock = np.concatenate([fb[index] - delay - (period / ratio) * np.arange(ratio)[::-1] for index in range(edges)])
     time = np.arange(0, fb[-1] + 5e-9, 2e-12)
-    lift = np.where(time >= release, jump * np.exp(-(time - release) / 30e-9), 0.0)
     columns = {"mmd_clk": square(time, np.sort(clock), 0.3 * period / ratio), "fb": square(time, fb, period / 4),
-               "div_en": square(time, [release], 1.0), "vctrl": 0.65 + lift, "vc1": np.full_like(time, 0.65)}
+               "div_en": square(time, [release], 1.0)}
     return write(path, time, columns)
 
 
@@ -98,13 +96,6 @@ def test_start_figures_of_a_known_run(tmp_path):
     assert found["frequency"] == pytest.approx(618.5e6, rel=1e-5)
     assert found["kick_phase"] == pytest.approx(180e-12, abs=2e-12)
     assert found["divider_delay"] == pytest.approx(210e-12, abs=2e-12)
-    assert found["jump"] == pytest.approx(0.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("jump", [38e-3, -20e-3])
-def test_jump_is_the_largest_lift_in_either_direction(tmp_path, jump):
-    path = start_run(tmp_path / "start.txt", 22.4e-9, 12 / 618.5e6, 180e-12, jump=jump)
-    assert loop_fit.start_figures(path, VDD, 12)["jump"] == pytest.approx(jump, rel=1e-3)
 
 
 def test_kick_decay_of_a_known_exponential_and_of_no_kick():
