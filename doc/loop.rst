@@ -23,10 +23,8 @@ the band scan and the lock-point deck.
 - every band's frequency at the search tap, with divbuf, the MMD and outbuf as loads;
 - the chosen band's tuning curve across the control window;
 - the DTC's delay at codes 0 and 255 at every span trim, driven by refbuf and loaded by the PFD;
-- the ring and divider started at the lock voltage (the lock-point deck), for the jump that the
-  ring's start-up puts on vctrl, the phase that this kick adds, and the divider's delay;
-- the lock-point deck again, with vctrl preset below C1 by that jump, for the ring's own frequency
-  and what is left of the kick as the transistor run starts;
+- the ring and divider started at the lock voltage (the lock-point deck), for the ring's own
+  frequency there, the phase that its start-up kick adds, and the divider's delay;
 - the pump's source and sink currents at the chosen trim, with vctrl held at the lock voltage.
 
 The DTC scan is the longest deck and runs beside the ring decks, which follow one another because
@@ -42,15 +40,6 @@ and sets the word 1 ns later. The word register is clocked only once the divider
 count after release comes from its power-up state, not from the word on the pins. That count has
 differed between runs of the same corner, so the transistor run does not rely on it.
 
-The ring's start-up lifts vctrl above C1 (by 38.5 mV at tt), and C1 then shares that charge through
-R1 over some 100 ns. A loop closed while that is going on has to take the rest out as a phase
-excursion. We therefore preset vctrl below C1 by the measured jump, so that both sit at the same
-level once the ring runs. The jump is read from vctrl and C1 directly, because the exponential fit of
-the kick's phase comes out with too short a time constant and would put it at 57 mV at tt. The
-preset deck measures what is left of the kick, which the fine alignment allows for. At tt it left
-31.9 ps at the first fb edge against 161.7 ps without the preset, and ran at 617.97 MHz against
-617.93 MHz.
-
 Settling run
 ------------
 
@@ -62,7 +51,8 @@ the time step is set by the reference edges alone (0.5 ns at most).
 
 The run starts from the calibrated lock voltage on vctrl and C1, with the ladder held off, and uses
 the transistor run's control script, so its reference is aligned onto fb in the same way before the
-loop closes. It has no step. The phase error at the first detector edge after closing must be
+loop closes. The phase-domain ring has no start-up kick, so the loop closes 2 logic cycles late and
+the fine alignment is made one fb edge after the first. The run has no step. The phase error at the first detector edge after closing must be
 within 0.2 ns (``settle_start_error_ps``). Lock is judged over the last 40 reference cycles, which
 start 20 cycles after the loop closes, and the two halves of that window must agree in mean to
 5 ps. It runs beside the transistor run.
@@ -81,9 +71,8 @@ in every other deck.
 Transistor run
 --------------
 
-Every analog block is a transistor circuit. C1 starts at the voltage where the preset lock-point
-deck's ring runs at the channel's frequency, and vctrl starts the jump below it. The divider's first
-fb edge comes wherever its power-up count puts it, so the control script moves the reference onto
+Every analog block is a transistor circuit, and vctrl and C1 start at the voltage where the
+lock-point deck's ring runs at the channel's frequency. The divider's first fb edge comes wherever its power-up count puts it, so the control script moves the reference onto
 fb before the loop closes. It moves the reference by altering the delay of its pulse source while
 ref_in is low, so no edge is lost or doubled:
 
@@ -91,9 +80,12 @@ ref_in is low, so no edge is lost or doubled:
    near the next fb edges (coarse alignment). The first count is not a word from the accumulator,
    and a divider that is far off its reference may pair its next word differently than in lock.
 #. On the detector edge before the loop closes, the script reads the last fb edge and its ref_dtc
-   edge and moves the reference by the difference plus the phase that is still left of the kick
-   (fine alignment). At least one fb edge must have passed since the first.
-#. The pump and detector start 2 logic cycles later than the logic enables them (``CLOSE_LATE``).
+   edge and moves the reference by the difference plus the phase that the start-up kick will still
+   add (fine alignment). At least three fb edges must have passed since the first, so that the
+   divider's words pair as in lock.
+#. The pump and detector start 6 logic cycles later than the logic enables them (``CLOSE_LATE``).
+   The ring's start-up kick leaves vctrl a few mV above C1 for some 150 ns, and a loop closed on that
+   offset takes it out as a phase excursion of up to 170 ps (ss, closed 4 cycles late).
 #. 14 reference cycles after the loop closes, the reference moves 0.5 ns late (the step), and the
    run ends 26 cycles after that.
 
@@ -104,11 +96,13 @@ deck's fit, made at 50 steps: the fine alignment found fb 1.05 ns off its ref_dt
 peak) over the ten cycles before the step, against 5.5 ps (5.0 ps peak to peak), so the step stays
 at 50.
 
-The phase error is judged over 11 edges between the close and the step. The window opens at the
-first edge from which the next 11 drift by less than 2 ps. We take the drift as the mean of the
-window's last five edges less the mean of its first five. If no such window fits before the step,
-the bench fails. The counts are taken from the window's start to the end: every division must match
-the word on the MMD's pins, and the words must be a sequence that the accumulator makes at 12.37.
+The kick's phase is fitted on the lock-point deck as A exp(-t / tau), with t the time from release,
+because the ring's start-up draws charge from vctrl that C1 takes some 100 ns to share.
+
+The phase error is judged over the 11 edges before the step. Their drift
+(``transistor_drift_before_step_ps``) is the mean of the last five less the mean of the first five.
+The counts are taken from the cycle before the step to the end: every division must match the word
+on the MMD's pins, and the words must be a sequence that the accumulator makes at 12.37.
 
 The step response is the phase error at each edge after the step less the mean of the 11 edges
 before it. It is compared with ``cadfrac.model.loop.phase_step`` on this corner's fitted parameters,
@@ -128,7 +122,7 @@ passed a gain of 0.7 (17.4 %) and of 1.47 (19.8 %) and C1 at 20 times (11.3 %).
 Whole transistor run
 --------------------
 
-``make loop CORNER=ss`` runs the transistor run's deck with the same preset and alignment but no
+``make loop CORNER=ss`` runs the transistor run's deck with the same start and alignment but no
 step, and ends it 200 reference cycles after the loop closes. Lock is judged over the last 40, with
 the same rules as the settling run. Before, it started from the logic's own release, 6.1 ns off,
 and stepped 1 ns at 0.88 us. With no static offset at all, the linear model gives that window a
@@ -152,8 +146,7 @@ Figures
        response moves the right way
    * - ``phase_error_pp_ps``
      - transistor
-     - peak-to-peak phase error over the first 11 edges after the close that drift by less than
-       2 ps, at the calibrated G
+     - peak-to-peak phase error over the 11 edges before the step, at the calibrated G
    * - ``model_error_pct``
      - transistor
      - the larger of ``model_amplitude_error_pct`` and ``model_crossing_error_pct`` over 26 cycles
