@@ -725,14 +725,14 @@ Phase error read on the closing drift
    ss, CI). We tried to take the kick out at its source. vctrl was preset below C1 by the jump that the
    lock-point deck reads at release (38.5 mV at tt, 37.6 mV at ss), which left 32 ps of kick on that
    deck against 162 ps (tt), and the loop closed 2 cycles late. In the transistor run this failed,
-   because the preset is set at t = 0 and the logic releases the ring only at 36.6 ns, while the lock-
-   point deck releases it at 2 ns. By release R1 had shared most of the preset, so the jump left vctrl
-   24.9 mV above C1 (tt, 40 ns), and the error rose from 16 to 67 ps after closing. The 11 edges before
-   the step drifted by -37.0 ps at tt and -23.8 ps at ss (loop bench, 09b463e), against the 2 ps that a
-   judged window was to be allowed. Not fixed: the preset has to be applied at release (or the lock-
-   point deck released as late as the core), and the window can only open once the drift has gone. The
-   transistor run keeps its start, closed 6 cycles late, and prints the drift of the 11 edges before
-   the step.
+   because the preset is set at t = 0 and the logic releases the ring only at 36.6 ns, while the
+   lock-point deck releases it at 2 ns. By release R1 had shared most of the preset, so the jump left
+   vctrl 24.9 mV above C1 (tt, 40 ns), and the error rose from 16 to 67 ps after closing. The 11 edges
+   before the step drifted by -37.0 ps at tt and -23.8 ps at ss (loop bench, 09b463e), against the 2 ps
+   that a judged window was to be allowed. Not fixed: the preset has to be applied at release (or the
+   lock-point deck released as late as the core), and the window can only open once the drift has gone.
+   The transistor run keeps its start, closed 6 cycles late, and prints the drift of the 11 edges
+   before the step.
 
 Span scan under the DTC bench's options
    To save time the loop's copy of the span scan was run with the DTC bench's options (reltol 5e-4
