@@ -790,6 +790,48 @@ Loop bench on CI's critical path
    below C1, and the window read 979 ps p-p, so locked read 0. Bypass is therefore used nowhere in the
    loop bench, and its time is still set by the transistor run.
 
+Settling run judged on its step's tail
+   The settling run started 165 ps off (tt) and took a 1 ns step at 0.4 us, and the window judged
+   0.6 us later still held the step's tail. The linear model put that window's mean at 51.0, 54.0 and
+   42.3 ps at tt, ss and ff, and the bench read 50.3, 55.0 and 45.5 ps. The run now uses the
+   transistor run's alignment, has no step, and is judged from 20 cycles after the loop closes. The
+   lock measurement also refuses a window whose two halves differ in mean by more than 5 ps.
+
+Whole run judged on its step's tail
+   ``make loop CORNER=ss`` started 6.1 ns off and stepped 1 ns at 0.88 us. With no static offset at
+   all the linear model gives its window a mean of -52.4 ps and 52.7 ps p-p, against the -61.1 ps and
+   65.2 ps that it read, so its row read the step rather than the design. The whole run is now aligned
+   as the split one is, has no step, and ends 200 cycles after the loop closes. It has not been run
+   again.
+
+Model comparison blind to the loop gain
+   The step response was compared over 16 cycles, before the overshoot's peak. On the tt fit a loop
+   gain of 0.7 times the fitted one read 17.4 % and 1.47 times 19.8 %, so both passed. The comparison
+   now covers 26 cycles, which hold the model's peak, and the zero-crossing times must also agree to
+   20 %. A gain of 0.7 then reads 37.0 %. Half of C1 still reads 14.4 % and is a listed miss of the
+   tests.
+
+Phase error read on the closing drift
+   At ss the 11 edges before the step were mostly the drift after closing (-30 ps rising to -2 ps),
+   with vctrl 3.2 mV above C1 when the loop closed, left from the ring's start-up kick (loop bench at
+   ss, CI). We tried to take the kick out at its source. vctrl was preset below C1 by the jump that the
+   lock-point deck reads at release (38.5 mV at tt, 37.6 mV at ss), which left 32 ps of kick on that
+   deck against 162 ps (tt), and the loop closed 2 cycles late. In the transistor run this failed,
+   because the preset is set at t = 0 and the logic releases the ring only at 36.6 ns, while the
+   lock-point deck releases it at 2 ns. By release R1 had shared most of the preset, so the jump left
+   vctrl 24.9 mV above C1 (tt, 40 ns), and the error rose from 16 to 67 ps after closing. The 11 edges
+   before the step drifted by -37.0 ps at tt and -23.8 ps at ss (loop bench, 09b463e), against the 2 ps
+   that a judged window was to be allowed. Not fixed: the preset has to be applied at release (or the
+   lock-point deck released as late as the core), and the window can only open once the drift has gone.
+   The transistor run keeps its start, closed 6 cycles late, and prints the drift of the 11 edges
+   before the step.
+
+Span scan under the DTC bench's options
+   To save time the loop's copy of the span scan was run with the DTC bench's options (reltol 5e-4
+   and KLU, against reltol 3e-4). Every span's delay moved by -5.8 to -7.4 ps and its LSB by -0.052 to
+   -0.061 ps (tt, 6.4789 to 6.4224 ps at span 7), which is more than the last printed digit. The
+   loop keeps the model bench's options.
+
 Logic sequencer, LMS and standby
 --------------------------------
 

@@ -47,12 +47,18 @@ Refbuf, DTC, PFD, pump, filter and bias are transistors and the logic runs in Ic
 d_cosim. The ring and divider are replaced by a phase-domain model: the divider's phase integrates
 f(vctrl)/N from the fitted curve, fb rises where that phase passes a whole number, one divider delay
 later, and the word on the pins is latched at each crossing. No node runs at the ring's rate, so
-the time step is set by the reference edges alone.
+the time step is set by the reference edges alone (0.5 ns at most).
 
-The run starts from the calibrated lock voltage on vctrl and C1, with the ladder held off and the
-ring and divider released 2 ns after a reference edge. A 1 ns step is applied at 0.4 us, and lock
-is judged over the last 40 reference cycles, which must start at least 0.6 us after the step and end
-at the end of the run (1.85 us). It runs beside the transistor run.
+The run starts from the calibrated lock voltage on vctrl and C1, with the ladder held off, and uses
+the transistor run's control script, so its reference is aligned onto fb in the same way before the
+loop closes. The phase-domain ring has no start-up kick, so the loop closes 2 logic cycles late and
+the fine alignment is made one fb edge after the first. The run has no step. The phase error at the first detector edge after closing must be
+within 0.2 ns (``settle_start_error_ps``). Lock is judged over the last 40 reference cycles, which
+start 20 cycles after the loop closes, and the two halves of that window must agree in mean to
+5 ps. It runs beside the transistor run.
+
+Before this, the run started 165 ps off and took a 1 ns step at 0.4 us, and the judged window read
+the step's tail. At tt the linear model put that window's mean at 51.0 ps and the run read 50.3 ps.
 
 Icarus cannot step back in time, so when ngspice rejects a time step after the logic has already
 moved past it, d_cosim reports a time reversal. In the settling run this happens at release (37 ns),
@@ -66,10 +72,9 @@ Transistor run
 --------------
 
 Every analog block is a transistor circuit, and vctrl and C1 start at the voltage where the
-lock-point deck's ring runs at the channel's frequency. The divider's first fb edge comes wherever
-its power-up count puts it, so the control script moves the reference onto fb before the loop
-closes. It moves the reference by altering the delay of its pulse source while ref_in is low, so no
-edge is lost or doubled:
+lock-point deck's ring runs at the channel's frequency. The divider's first fb edge comes wherever its power-up count puts it, so the control script moves the reference onto
+fb before the loop closes. It moves the reference by altering the delay of its pulse source while
+ref_in is low, so no edge is lost or doubled:
 
 #. After the first fb edge, the reference moves by up to 9.3 ns so that its next ref_dtc edges fall
    near the next fb edges (coarse alignment). The first count is not a word from the accumulator,
@@ -82,10 +87,7 @@ edge is lost or doubled:
    The ring's start-up kick leaves vctrl a few mV above C1 for some 150 ns, and a loop closed on that
    offset takes it out as a phase excursion of up to 170 ps (ss, closed 4 cycles late).
 #. 14 reference cycles after the loop closes, the reference moves 0.5 ns late (the step), and the
-   run ends 16 cycles after that.
-
-The kick's phase is fitted on the lock-point deck as A exp(-t / tau), with t the time from release,
-because the ring's start-up draws charge from vctrl that C1 takes some 100 ns to share.
+   run ends 26 cycles after that.
 
 The run's longest time step is a fiftieth of the ring's period. With a 25th (a copy of the tt run of
 the CI run of 61dccc1, by hand, 58 % of the time points) the ring no longer followed the lock-point
@@ -94,11 +96,38 @@ deck's fit, made at 50 steps: the fine alignment found fb 1.05 ns off its ref_dt
 peak) over the ten cycles before the step, against 5.5 ps (5.0 ps peak to peak), so the step stays
 at 50.
 
+The kick's phase is fitted on the lock-point deck as A exp(-t / tau), with t the time from release,
+because the ring's start-up draws charge from vctrl that C1 takes some 100 ns to share.
+
+The phase error is judged over the 11 edges before the step. Their drift
+(``transistor_drift_before_step_ps``) is the mean of the last five less the mean of the first five.
 The counts are taken from the cycle before the step to the end: every division must match the word
-on the MMD's pins, and the words must be a sequence that the accumulator makes at 12.37. The step
-response is the phase error at each edge after the step less the mean of the 11 edges before it.
-The model's response is ``cadfrac.model.loop.phase_step`` on this corner's fitted parameters, with
-the pump current measured at the calibrated trim and the lock voltage.
+on the MMD's pins, and the words must be a sequence that the accumulator makes at 12.37.
+
+The step response is the phase error at each edge after the step less the mean of the 11 edges
+before it. It is compared with ``cadfrac.model.loop.phase_step`` on this corner's fitted parameters,
+with the pump current measured at the calibrated trim and the lock voltage, over 26 cycles. The
+model's overshoot must peak inside them (at cycle 21 at tt). Two figures are taken, and
+``model_error_pct`` is the larger:
+
+- the largest difference of the two responses, as a share of the 0.5 ns step;
+- the difference of the times at which the two responses first reach zero, as a share of the
+  model's.
+
+On the tt fit, a loop gain of 0.7 or 1.47 times the fitted one, or C1 at 0.3 or 20 times, reads over
+20 %, and half of C1 does not (14.4 % on the crossing, 9.9 % on the difference). The test of half
+of C1 is kept as a listed miss. With the 16 cycles compared before, and no crossing, the tt fit
+passed a gain of 0.7 (17.4 %) and of 1.47 (19.8 %) and C1 at 20 times (11.3 %).
+
+Whole transistor run
+--------------------
+
+``make loop CORNER=ss`` runs the transistor run's deck with the same start and alignment but no
+step, and ends it 200 reference cycles after the loop closes. Lock is judged over the last 40, with
+the same rules as the settling run. Before, it started from the logic's own release, 6.1 ns off,
+and stepped 1 ns at 0.88 us. With no static offset at all, the linear model gives that window a
+mean of -52.4 ps and 52.7 ps peak to peak, against the -61.1 ps and 65.2 ps that the run read, so
+the window showed the step's tail rather than an offset of the design.
 
 Figures
 -------
@@ -112,15 +141,16 @@ Figures
      - Meaning
    * - ``locked``
      - both
-     - 1 when calibration succeeded, the settling run held lock over its last 40 cycles, and the
-       transistor run's divisions match the accumulator and its step response moves the right way
+     - 1 when calibration succeeded, the settling run started within 0.2 ns and held lock over its
+       last 40 cycles, and the transistor run's divisions match the accumulator and its step
+       response moves the right way
    * - ``phase_error_pp_ps``
      - transistor
      - peak-to-peak phase error over the 11 edges before the step, at the calibrated G
    * - ``model_error_pct``
      - transistor
-     - largest difference of the transistor and model responses over 16 cycles after the step, as a
-       share of the 0.5 ns step
+     - the larger of ``model_amplitude_error_pct`` and ``model_crossing_error_pct`` over 26 cycles
+       after the step
    * - ``settle_*``
      - settling
      - lock figures and the settled vctrl and C1

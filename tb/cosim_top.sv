@@ -87,13 +87,15 @@ module cosim_top #(
     // Late close
     // With CLOSE_LATE the pump and detector start that many logic cycles after the logic enables them, so
     // that a divider whose first edge comes more than a reference period after release still makes that
-    // edge before the loop closes. They stop as soon as the logic says.
+    // edge before the loop closes. They stop as soon as the logic says. The logic's outputs are unknown
+    // before its first clock edge, and an unknown let into the pipes came out CLOSE_LATE cycles later as a
+    // one-cycle pulse on cp_en and pfd_en in ngspice, so only a known high enters them.
     generate
         if (CLOSE_LATE > 0) begin : late_close
             logic [CLOSE_LATE - 1:0] cp_en_pipe = '0, pfd_en_pipe = '0;
             always @(posedge clk_logic) begin
-                cp_en_pipe <= {cp_en_pipe, cp_en_logic};
-                pfd_en_pipe <= {pfd_en_pipe, pfd_en_logic};
+                cp_en_pipe <= {cp_en_pipe, cp_en_logic === 1'b1};
+                pfd_en_pipe <= {pfd_en_pipe, pfd_en_logic === 1'b1};
             end
             assign cp_en = cp_en_logic & cp_en_pipe[CLOSE_LATE - 1];
             assign pfd_en = pfd_en_logic & pfd_en_pipe[CLOSE_LATE - 1];

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -38,8 +40,9 @@ def write_run(path, ratios, errors_ps, vctrl, clock_ratios=None):
     return path, ref
 
 
-LOOP = model_loop.Loop(icp=40e-6, kvco=185e6, n=12.37, r1=11.5e3, c1=60e-12, c2=2.4e-12)
-MODEL = LOOP.respond(np.full(loop.AFTER_CYCLES, -loop.STEP_S))
+# the loop bench's fits at tt
+LOOP = model_loop.Loop(icp=45.6e-6, kvco=211.9e6, n=12.37, r1=11.49e3, c1=60.06e-12, c2=2.42e-12)
+MODEL = LOOP.respond(np.full(loop.AFTER_CYCLES + 1, -loop.STEP_S))
 
 
 def step_run(tmp_path, response_ps, pattern_ps=0.0, clock_ratios=None, rising=True):
@@ -47,7 +50,7 @@ def step_run(tmp_path, response_ps, pattern_ps=0.0, clock_ratios=None, rising=Tr
     count = before + loop.AFTER_CYCLES + 2
     ratios = synthetic.accumulate(12, 24248, 777, count)
     errors = np.full(count + 1, 12.0) + pattern_ps * np.sin(np.arange(count + 1))
-    errors[before:before + loop.AFTER_CYCLES] += response_ps
+    errors[before:before + loop.AFTER_CYCLES] += response_ps[:loop.AFTER_CYCLES]
     vctrl = np.full(count + 1, 0.75)
     vctrl[before:] += np.linspace(0, 0.01 if rising else -0.01, count + 1 - before)
     path, ref = write_run(tmp_path / "run.txt", ratios, errors, vctrl, clock_ratios)
@@ -60,6 +63,15 @@ def test_model_response_starts_at_minus_the_step_and_comes_back():
     assert MODEL[0] == pytest.approx(-loop.STEP_S)
     assert MODEL[1] > MODEL[0]
     assert abs(LOOP.respond(np.full(300, -loop.STEP_S))[-1]) < 5e-12
+
+
+def test_compared_cycles_hold_the_overshoot_peak():
+    assert loop.compared_cycles(MODEL).size == loop.AFTER_CYCLES
+    slow = model_loop.Loop(icp=25e-6, kvco=185e6, n=12.37, r1=11.5e3, c1=60e-12, c2=2.4e-12)
+    with pytest.raises(loop.BenchError, match="peak"):
+        loop.compared_cycles(slow.respond(np.full(loop.AFTER_CYCLES + 1, -loop.STEP_S)))
+    with pytest.raises(loop.BenchError):
+        loop.compared_cycles(MODEL[:loop.AFTER_CYCLES])
 
 
 # step figures
@@ -103,7 +115,7 @@ def test_division_slip_before_the_step_is_counted(tmp_path):
     clock_ratios = list(ratios)
     clock_ratios[before - 3] += 1
     errors = np.full(count + 1, 12.0)
-    errors[before:before + loop.AFTER_CYCLES] += MODEL * 1e12
+    errors[before:before + loop.AFTER_CYCLES] += MODEL[:loop.AFTER_CYCLES] * 1e12
     path, ref = write_run(tmp_path / "run.txt", ratios, errors, np.full(count + 1, 0.75), clock_ratios)
     figures = loop.step_figures(path, VDD, ref[before] - 5e-9, MODEL)
     assert figures["division_errors"] == 1
@@ -126,6 +138,47 @@ def test_missing_column_raises(tmp_path):
 
 
 # agreement
+
+def test_crossing_is_interpolated_and_bounded():
+    assert loop.crossing([-500.0, -100.0, 300.0]) == pytest.approx(1.25)
+    assert loop.crossing([-500.0, -100.0, -50.0]) == 3.0
+    assert loop.crossing([10.0, -100.0, 50.0]) == 0.0
+    with pytest.raises(loop.BenchError):
+        loop.crossing([-500.0, np.nan, 50.0])
+
+
+def test_crossing_error_is_a_share_of_the_model_crossing():
+    model = np.array([-500.0, -300.0, -100.0, 100.0, 50.0])
+    late = np.array([-500.0, -400.0, -200.0, 0.0, 50.0])
+    assert loop.crossing_error_pct(late, model) == pytest.approx(100 * 0.5 / 2.5)
+    assert loop.crossing_error_pct(model, model) == 0.0
+    with pytest.raises(loop.BenchError):
+        loop.crossing_error_pct(model, late[:3])
+
+
+def scaled(**factors):
+    changed = dataclasses.replace(LOOP, **{name: getattr(LOOP, name) * factor for name, factor in factors.items()})
+    return changed.respond(np.full(loop.AFTER_CYCLES, -loop.STEP_S)) * 1e12
+
+
+def worst_pct(response):
+    expected = loop.compared_cycles(MODEL * 1e12)
+    return max(loop.agreement_pct(response, expected, loop.STEP_S * 1e12), loop.crossing_error_pct(response, expected))
+
+
+@pytest.mark.parametrize("factors", [dict(icp=0.9), dict(icp=1.1), dict(c1=2.0)])
+def test_nearby_loops_agree(factors):
+    assert worst_pct(scaled(**factors)) < 20
+
+
+@pytest.mark.parametrize("factors", [
+    dict(icp=0.7), dict(icp=1.47), dict(c1=0.3), dict(c1=20.0),
+    pytest.param(dict(c1=0.5), marks=pytest.mark.xfail(
+        strict=True, reason="half of C1 moves the crossing by 14 % and the response by 10 % of the step")),
+])
+def test_wrong_loops_disagree(factors):
+    assert worst_pct(scaled(**factors)) > 20
+
 
 def test_agreement_is_the_largest_difference_in_either_order():
     model = np.array([-500.0, -300.0, -100.0, 0.0])
@@ -183,11 +236,14 @@ def test_aligned_schedule_closes_late_and_counts_from_the_close():
     assert plan.step == loop.STEP_S
 
 
-def test_whole_run_schedule_leaves_the_logic_alone():
-    plan = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, aligned=False)
-    assert plan.close_late == 0 and plan.align_edges == 0 and plan.kick == 0.0
-    assert (plan.step_cycles, plan.stop_cycles, plan.step) == (loop.WHOLE_STEP_EDGE, loop.WHOLE_STOP_EDGE,
-                                                               loop.WHOLE_STEP_S)
+def test_runs_without_a_step_are_aligned_and_end_where_asked():
+    aligned = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START)
+    plan = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, loop.WHOLE_STOP_CYCLES)
+    assert (plan.close_late, plan.align_edges, plan.check) == (aligned.close_late, aligned.align_edges, aligned.check)
+    assert (plan.step, plan.stop_cycles) == (0.0, loop.WHOLE_STOP_CYCLES)
+    assert plan.step_cycles < plan.stop_cycles
+    assert loop.WHOLE_STOP_CYCLES >= 200
+    assert loop.SETTLE_STOP_CYCLES >= loop.SETTLE_MARGIN_CYCLES + loop.lock.CYCLES + 1
 
 
 def test_check_time_stays_inside_the_low_half_period():
@@ -206,15 +262,6 @@ def test_reference_pulse_edges_and_alignment_window():
     # the reference must still be low at the check time after either shift
     assert low == pytest.approx(6e-9 - PERIOD / 2 + loop_decks.ALIGN_MARGIN_S)
     assert high == pytest.approx(6e-9 - loop_decks.EDGE_S - loop_decks.ALIGN_MARGIN_S)
-
-
-def test_reference_edges_move_by_the_step_after_it():
-    plain = loop_decks.reference_pwl(VDD, 200e-9)
-    late = loop_decks.reference_pwl(VDD, 200e-9, 100e-9, 0.5e-9)
-    times = lambda text: np.array([float(word) for word in text.split()[0::2]])
-    assert np.all(times(late)[times(plain) < 100e-9] == times(plain)[times(plain) < 100e-9])
-    moved = times(late)[times(plain) >= 100e-9] - times(plain)[times(plain) >= 100e-9]
-    assert moved[moved > 0] == pytest.approx(0.5e-9)
 
 
 def test_phase_core_replaces_the_ring_and_divider():
@@ -269,10 +316,18 @@ def test_transistor_deck_moves_the_reference_three_times_when_aligned(tmp_path):
     assert "stop when v(xcore.fb) > 0.9" in text
     assert f"{loop_decks.coarse_limit():.6e}" in text
     assert text.splitlines()[0].startswith("* cadfrac loop bench")
-    whole = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, aligned=False)
-    text = loop_decks.transistor_deck(tmp_path, "header.spice", "cells.spice", VDD, 618.5e6, 0.64, 0.64, whole,
-                                      "run.txt")
-    assert text.count("alter @vref[pulse]") == 1 and "xcore.fb) >" not in text
+    assert loop_decks.XTRTOL in text and "v(xcore.mmd_clk)" in text
+
+
+def test_settling_deck_is_aligned_on_the_phase_core(tmp_path):
+    plan = loop.schedule(Codes(), {7: (2.0e-9, 6.5e-12)}, START, loop.SETTLE_STOP_CYCLES)
+    fit = dict(volts=[0.5, 0.7], hertz=[640e6, 600e6], divider_delay=0.2e-9, first_ratio=12)
+    text = loop_decks.settling_deck(tmp_path, "header.spice", "cells.spice", VDD, fit, 0.64, 0.64, plan)
+    assert "cadfrac_core_phase" in text and (tmp_path / "core_phase.spice").exists()
+    assert text.count("alter @vref[pulse]") == 3 and "stop when v(xcore.fb) > 0.9" in text
+    # the tight trtol that XSPICE sets, a 0.5 ns step limit and no divider clock in the phase core
+    assert loop_decks.XTRTOL not in text and "mmd_clk" not in text
+    assert "tran 0.125n" in text.replace("1.25e-10", "0.125n") and " 5e-10\n" in text
 
 
 LOG = """Circuit: * cadfrac loop bench: settling run
