@@ -832,6 +832,17 @@ Span scan under the DTC bench's options
    -0.061 ps (tt, 6.4789 to 6.4224 ps at span 7), which is more than the last printed digit. The
    loop keeps the model bench's options.
 
+A pulse on cp_en and pfd_en before the loop closed
+   With the logic's reset synchroniser, which starts the logic two reference cycles later, the loop
+   bench at tt still locked but read 27.8 ps p-p before the step (5.05 ps before) with a drift of
+   -16.2 ps, and vctrl fell 4 mV at the first reference edge after release. The co-simulation wrapper
+   delays cp_en and pfd_en by CLOSE_LATE cycles through a shift register, and at the first clock edge
+   that register took the logic's output while it was still unknown. The unknown came out five cycles
+   later, as one cycle of unknown on both enables, which the bridge into ngspice turned into a pump
+   pulse. It had been there in every run; at the old start it fell where fb and ref_dtc were close,
+   and at the new one it fell 7 ns after the first fb edge. Only a known high now enters the register
+   (Icarus alone shows no unknown on either enable, against one cycle of it before).
+
 Logic sequencer, LMS and standby
 --------------------------------
 
