@@ -638,7 +638,7 @@ Review of the loop bench's windows and the logic bench
 A reading of the CI run of a51cbfa, of its loop bench's waveforms and of the logic bench found the
 cases below. Each was shown by the run or by the planted change of the RTL or the bench that it
 names. W-4 changes the architecture, so its offset loop had a review of its own (above) before it
-is built.
+is built. W-5 was met while running the loop bench on the new logic.
 
 .. list-table::
    :header-rows: 1
@@ -649,6 +649,61 @@ is built.
      - Severity
      - Fix
      - Test or run that covers it
+   * - W-1
+     - The settling run's 1 ns step at 0.4 us left a tail that the judged window read: the model
+       predicted window means of 51.0, 54.0 and 42.3 ps at tt, ss and ff, and the bench measured 50.3,
+       55.0 and 45.5 ps. The whole run (``make loop CORNER=ss``) started 6.1 ns off and stepped 1 ns at
+       0.88 us, and read -61.1 ps mean and 65.2 ps p-p against the linear model's -52.4 and 52.7 ps
+       with no static offset.
+     - medium
+     - The settling run is aligned as the transistor run is, with no step, closes two cycles late and
+       is judged over its last 40 cycles from 20 cycles after closing. The whole run is aligned the
+       same way and runs 200 cycles after closing. The lock judgement refuses a window whose two
+       halves differ in mean by more than 5 ps.
+     - ``tests/test_lock.py`` (a window still settling at 0.3 ps an edge is refused, 0.2 ps passes;
+       the half difference of a ramp). Loop bench at tt, ss and ff: settling run start errors of 6.0,
+       5.1 and 1.5 ps and half differences of 4.57, -1.30 and -0.04 ps. The whole run at ss has not
+       been run again, so ``loop_whole_ss`` stays open.
+   * - W-2
+     - model_error_pct compared 16 cycles, so on the tt fit it passed a loop gain of 0.7 (17.4 %) and
+       1.47 (19.8 %), and at ss a gain from 0.67 to 1.47 and C1 from 0.3 to 20 times.
+     - high
+     - 26 cycles, which must hold the model's overshoot peak (cycle 21 at tt), and the zero-crossing
+       time held within the same 20 %; the figure is the larger of the two differences.
+     - ``tests/test_loop.py``: gains of 0.7 (now 37.0 %) and 1.47 and C1 at 0.3 and 20 times fail,
+       0.9, 1.1 and twice C1 pass. C1 at half reads 14.4 % on the crossing and 9.9 % on the amplitude,
+       so it passes; it stays in as a listed miss (a strict xfail).
+   * - W-3
+     - phase_error_pp_ps at ss is mostly the closing drift (-30 ps climbing to -2 ps, vctrl 3.2 mV
+       from C1 at closing), and at ff a pattern at half the reference rate (fb delays of 167 and
+       175 ps).
+     - medium
+     - A preset of vctrl below C1 by the start-up jump was tried and failed: the logic releases the
+       ring only after R1 has shared the preset away (vctrl 24.9 mV above C1 at 40 ns, and drifts of
+       -37.0 and -23.8 ps before the step at tt and ss), so the transistor run starts as before. The
+       mmd bench now prints fb's delay against the toggle flop: the split is 0.1 ps or less at every
+       corner (216.4 and 216.2 ps at tt), so the MMD does not make the half-rate pattern. The model's
+       plant can carry a split, but the model bench does not measure one, since the mmd bench shows it
+       is below 0.1 ps.
+     - The drift is printed as ``transistor_drift_before_step_ps`` and gates nothing. Open.
+   * - W-4
+     - With mismatch the pump's balance point moves from early's threshold (gaps of 10, 16 and 55 ps
+       in the model's samples, 76.6 ps of lock offset in the spur bench's fifth), and sign-data LMS
+       stops inside that gap: the model gives 57, 106 and 134 ps p-p at 12.37 for gaps of 30, 54.7 and
+       76.6 ps, against the phase-error row's 60 ps.
+     - high
+     - An offset loop on the arbiter's threshold, trimmed in lock wherever LMS runs (see the review
+       of it above). Not built.
+     - Open.
+   * - W-5
+     - The co-simulation wrapper delays cp_en and pfd_en by a shift register, which took the logic's
+       output while it was still unknown at the first clock edge and let one cycle of unknown out on
+       both enables, a pump pulse in ngspice before the loop closed. Once the reset synchroniser moved
+       the start two cycles later, the pulse fell 7 ns after the first fb edge and the loop bench at tt
+       read 27.8 ps p-p with a drift of -16.2 ps before the step.
+     - medium
+     - Only a known high enters the shift register.
+     - Icarus on the wrapper alone shows no unknown on either enable. Loop bench at tt, ss and ff.
    * - G-1
      - A reset test that crashes part way still passed: the bench looked for the record "reset" while
        cocotb names the test reset_and_absent_reference, and reset failures never reached
