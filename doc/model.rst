@@ -52,10 +52,14 @@ netlist, so a block whose ports change fails at once rather than being wired wro
    * - Deck
      - What it runs
      - What the model takes from it
+   * - band_scan
+     - the ring at the search tap through every band in turn, 12 ns a band at the tuning decks' step
+     - each band's frequency at the search tap, for the band search
    * - tuning
-     - every band from 0.2 to 0.7 VDD in 0.05 VDD steps of 7 ns, ring started from its header,
-       loaded by divbuf, outbuf and their next stages, in three decks
-     - tuning curves, band search and tap
+     - each band that calibration picks at the model's channels (three or four a corner), from 0.2 to
+       0.7 VDD in 0.05 VDD steps of 7 ns, ring started from its header, loaded by divbuf, outbuf and
+       their next stages, one deck a band
+     - tuning curves, tap and pump trim
    * - dtc_scan
      - refbuf into the DTC loaded by a detector flip-flop, codes 255, 0 and 255 at every span trim,
        on two copies
@@ -85,8 +89,8 @@ netlist, so a block whose ports change fails at once rather than being wired wro
      - the bands of 12.0 and 16.0 at both temperature extremes
      - drift for the relock runs
    * - isf
-     - two equal rings at the jitter channel's lock point, one kicked by 25 charges of 2 fC at phases
-       spread by the golden ratio
+     - two equal rings at the jitter channel's lock point, one kicked by 13 charges of 2 fC at phases
+       spread by the golden ratio, 200 steps a cycle
      - impulse sensitivity of one output node
    * - ring_noise
      - the ring with every output held at 16 bias points of the cycle taken from the free ring, and
@@ -97,9 +101,11 @@ netlist, so a block whose ports change fails at once rather than being wired wro
        and 16.0, for 80 ns each
      - the ring's start-up kick for the relock runs
 
-All decks share one pool of three workers (``CADFRAC_MODEL_WORKERS`` sets fewer). The tuning decks
-and the taps go first, because the isf run, the longest, needs the jitter channel's band and lock
-voltage, and the temperature runs need the bands of 12.0 and 16.0. The other block decks follow. The
+All decks share one pool of three workers (``CADFRAC_MODEL_WORKERS`` sets fewer). The taps, the
+detector and the span scan go first, then the band scan and the tuning decks, because the isf run
+needs the jitter channel's band and lock voltage, and the temperature runs need the bands of 12.0 and
+16.0. A band without a curve holds its scanned frequency across the window, and the bands are picked
+again once the curves are in, until no new band is picked. The other block decks follow. The
 DTC curves wait for the span scan and the calibration, and the ring_noise deck for the isf run's
 cycle.
 
