@@ -702,7 +702,10 @@ is built. W-5 was met while running the loop bench on the new logic.
        the start two cycles later, the pulse fell 7 ns after the first fb edge and the loop bench at tt
        read 27.8 ps p-p with a drift of -16.2 ps before the step.
      - medium
-     - Only a known high enters the shift register.
+     - Only a known high enters the shift register. With the spurious enable gone, the pump's own enable
+       transient at the close moves vctrl by about 1.5 mV (tt), and the loop bench reads 25.55, 60.37
+       and 32.30 ps p-p and 21.39, 8.00 and 9.10 % at tt, ss and ff, so phase_error at ss and
+       model_agreement at tt are missed and open.
      - Icarus on the wrapper alone shows no unknown on either enable. Loop bench at tt, ss and ff.
    * - G-1
      - A reset test that crashes part way still passed: the bench looked for the record "reset" while

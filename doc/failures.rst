@@ -835,13 +835,17 @@ Span scan under the DTC bench's options
 A pulse on cp_en and pfd_en before the loop closed
    With the logic's reset synchroniser, which starts the logic two reference cycles later, the loop
    bench at tt still locked but read 27.8 ps p-p before the step (5.05 ps before) with a drift of
-   -16.2 ps, and vctrl fell 4 mV at the first reference edge after release. The co-simulation wrapper
-   delays cp_en and pfd_en by CLOSE_LATE cycles through a shift register, and at the first clock edge
-   that register took the logic's output while it was still unknown. The unknown came out five cycles
-   later, as one cycle of unknown on both enables, which the bridge into ngspice turned into a pump
-   pulse. It had been there in every run; at the old start it fell where fb and ref_dtc were close,
-   and at the new one it fell 7 ns after the first fb edge. Only a known high now enters the register
-   (Icarus alone shows no unknown on either enable, against one cycle of it before).
+   -16.2 ps. The co-simulation wrapper delays cp_en and pfd_en by CLOSE_LATE cycles through a shift
+   register, and at the first clock edge that register took the logic's output while it was still
+   unknown. The unknown came out five cycles later as one cycle of unknown on both enables, about
+   110 ns into every run, which ngspice took as a short enable of the pump and the detector before the
+   close. Only a known high now enters the register (Icarus alone shows no unknown on either enable,
+   against one cycle of it before). The loop bench then read 25.55, 60.37 and 32.30 ps p-p and 21.39,
+   8.00 and 9.10 % model error at tt, ss and ff: with the pump and the detector enabled together at the
+   close, the pump's enable transient moves vctrl by about 1.5 mV at the first detector edge. The same
+   excursion showed with the old filter and with the synchroniser bypassed (the tt transistor deck run
+   outside signoff twice), so the figures of the earlier runs had rested on the spurious enable taking
+   that transient out before the close. Open, with model_agreement at tt and phase_error at ss missed.
 
 Logic sequencer, LMS and standby
 --------------------------------
