@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 # the format that make signoff gives /usr/bin/time -f
-LINE = re.compile(r"^(?P<name>\S+): (?P<wall>[0-9.]+) s wall, (?P<user>[0-9.]+) s user, (?P<system>[0-9.]+) s system$")
+LINE = re.compile(r"^(?P<name>.+): (?P<wall>[0-9.]+) s wall, (?P<user>[0-9.]+) s user, (?P<system>[0-9.]+) s system$")
 # lines that /usr/bin/time puts before its format when the command failed
 STATUS = re.compile(r"^Command (exited with non-zero status \d+|terminated by signal \d+)$")
 

@@ -15,6 +15,11 @@ def test_known_run(tmp_path):
     assert read(path) == ("signoff/cadfrac.toml", 1800.5, 9600.0)
 
 
+def test_name_with_a_space(tmp_path):
+    path = _write(tmp_path / "check.time", "make check: 3112.85 s wall, 22685.27 s user, 169.89 s system\n")
+    assert read(path) == ("make check", 3112.85, 22685.27 + 169.89)
+
+
 def test_failed_run_keeps_its_time(tmp_path):
     path = _write(tmp_path / "a.time", "Command exited with non-zero status 1\n"
                   "signoff/cadfrac.toml: 60.00 s wall, 100.00 s user, 20.00 s system\n")

@@ -43,107 +43,108 @@ ngspice's d_cosim, behind kit buffer cells on every crossing (`benches/include/l
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 084b94e, on 8
-cores, 3,000 s in all), which ran `signoff run signoff/cadfrac.toml` at the three corners of the
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit d5dcd5b with an empty
+HOME, on 8 cores), which ran `signoff run signoff/cadfrac.toml` at the three corners of the
 specification: tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C),
 and beside it `signoff run signoff/cadfrac_dtc.toml` on the drawn DTC. Block figures are from the
 schematic, except the DTC's own configuration, which runs on Magic's extraction of the drawing. Model
 figures come from the sampled z-domain model fitted to the schematic blocks at that corner; jitter is
 an estimate from the impulse sensitivity function and .noise. Loop figures come from the loop bench:
-calibration from the block fits, a settling run with a phase-domain ring and divider, and about 0.9 us
-of the whole PLL on transistors with the logic in Icarus, started in lock at channel 12.37, with a
-0.5 ns step. The spur bench runs refbuf, DTC, detector, pump and filter on transistors in lock at
-16.0 with the ring's measured gain, and the power bench the whole PLL on transistors at 16.0, started
-in lock with the logic acting.
+calibration from the block fits, a settling run with a phase-domain ring and divider, aligned and with
+no step, and about 1 us of the whole PLL on transistors with the logic in Icarus, started in lock at
+channel 12.37, with a 0.5 ns step. The spur bench runs refbuf, DTC, detector, pump and filter on
+transistors in lock at 16.0 with the ring's measured gain, and the power bench the whole PLL on
+transistors at 16.0, started in lock with the logic acting.
 
 | Figure | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | loop locked (settling run and transistor run) | 1 | 1 | 1 | 1 | loop, schematic |
-| phase error at the PFD, p-p (ps) | at most 60 | 5.1 | 25.5 | 22.6 | loop, schematic |
-| step response against the model (%) | at most 20 | 9.4 | 5.4 | 7.2 | loop |
-| calibrated band, pump trim, DTC span, G | | 2, 6, 7, 249.5 | 4, 10, 8, 231.8 | 0, 4, 2, 250.3 | loop |
-| -3 dB bandwidth over 12 to 16 (MHz) | 1.5 to 2.5 | 1.93 to 2.08 | 1.92 to 2.12 | 1.96 to 2.09 | model |
+| phase error at the PFD, p-p (ps) | at most 60 | 25.5 | **60.4** | 32.3 | loop, schematic |
+| step response against the model, 26 cycles and zero crossing (%) | at most 20 | **21.4** | 8.0 | 9.1 | loop |
+| calibrated band, pump trim, DTC span, G | | 2, 6, 7, 249.5 | 4, 10, 8, 231.9 | 0, 4, 2, 250.2 | loop |
+| -3 dB bandwidth over 12 to 16 (MHz) | 1.5 to 2.5 | 1.94 to 2.08 | 1.92 to 2.12 | 1.96 to 2.09 | model |
 | phase margin (deg) | at least 55 | 66.8 | 65.2 | 66.8 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 1.98 | 2.34 | 3.34 | model |
-| fractional spur, worst channel (dBc) | at most -30 | -45.4 | -46.6 | -48.2 | model |
+| random jitter, 10 kHz to 25 MHz (ps rms, estimate) | at most 15 | 1.96 | 2.33 | 3.41 | model |
+| fractional spur, worst channel (dBc) | at most -30 | -45.4 | -46.9 | -48.2 | model |
 | fractional spur, three mismatch samples at tt (dBc) | at most -30 | -32.0, -31.6, -31.6 | | | model |
-| reference spur at 16.0 (dBc) | at most -35 | -92.0 | -86.4 | -91.2 | spur, schematic |
-| reference spur, five mismatch samples at tt (dBc) | at most -35 | -80.1, -78.8, -81.3, -89.8, -81.3 | | | spur, schematic |
+| reference spur at 16.0 (dBc) | at most -35 | -91.9 | -83.7 | -88.7 | spur, schematic |
+| reference spur, five mismatch samples at tt (dBc) | at most -35 | -79.9, -77.6, -81.8, -87.7, -81.8 | | | spur, schematic |
 | supply power at 800 MHz (mW) | at most 22 | 12.03 | | | power, schematic |
-| relock after a wake (us) | at most 4 | **4.10** | **6.30** | 2.62 | model |
+| relock after a wake, with the wake gear (us) | at most 4 | 1.94 | 3.42 | 1.98 | model |
 | channels where calibration fails | 0 | 0 | 0 | 0 | model |
-| lowest frequency, lowest band (MHz) | at most 600 | 380.3 | 293.4 | 518.8 | vco |
+| lowest frequency, lowest band (MHz) | at most 600 | 380.2 | 293.4 | 518.8 | vco |
 | highest frequency, highest band (MHz) | at least 800 | 1233.6 | 994.2 | 1554.1 | vco |
 | least band overlap (%) | at least 10 | 61.0 | 49.8 | 66.0 | vco |
 | failed starts from the header | 0 | 0 | 0 | 0 | vco |
-| supply pushing (MHz/V, printed) | | 858.6 | 804.7 | 894.0 | vco |
+| supply pushing (MHz/V, printed) | | 858.6 | 804.7 | 900.6 | vco |
 | frequency drift from -40 to 125 C (%, printed) | | 6.2 | 15.2 | -0.6 | vco |
 | DTC span at the widest trim (ns) | at least 1.67 | 2.107 | 2.328 | 1.781 | dtc |
 | DTC LSB at the calibrated trim (ps) | at most 8.3 | 8.26 | 8.17 | 6.98 | dtc_codes |
 | DTC INL (ps) | at most 5 | 1.92 | 3.74 | 2.12 | dtc_codes |
-| DTC span at trim 0, drawn DTC (ns) | at least 1.67 | 2.182 | 2.401 | 1.873 | static deck, extracted |
-| DTC INL at trim 0, 14 codes, drawn DTC (ps, printed) | | 3.09 | 1.47 | 4.65 | static deck, extracted |
 | arbiter offset (ps) | at most 3 | 0.5 | 0.5 | 0.0 | pfd |
 | inwin window (ps) | 120 to 180 | 145 | 135 | 145 | pfd |
 | dead zone (ps) | at most 1 | 0 | 0 | 0 | pfd |
-| Icp at trim 8 (uA) | | 50.2 | 39.9 | 63.1 | cp |
 | up and down mismatch (%) | at most 2 | 0.005 | 0.018 | 0.004 | cp |
 | static offset from the pump (ps) | at most 7 | 2.92 | 5.14 | 2.88 | cp |
 | MMD ratio errors at 1.25 times the band top | 0 | 0 | 0 | 0 | mmd |
 | logic bench failures, unknowns after reset | 0, 0 | 0, 0 | | | logic (RTL) |
 
-Relock misses at tt and ss. The ring drifts by +418 ppm/K at tt and +1027 ppm/K at ss, so after a
-wake at the other end of the temperature range the kept tap is 0.29 V and 0.44 V from the lock
-point. The plan's wake gear (pump at full trim and half of R1 for 150 cycles) gives 1.82 and 3.30 us
-in the model, but it is not built. The logic's flow rows have no bench yet. The planted faults (LMS
-residue paired a cycle early, C1 entered as 6 pF, the DTC's bit-7 switch copied from bit 6, and in the
-drawn DTC's configuration a unit drawn without its via) each fail their check. Every open item, with
-its best figure, is in `signoff/pending`, so the verdict of the main configuration is SIGNOFF OPEN,
-and the drawn DTC's configuration ends SIGNOFF PASS.
+Two loop rows miss: the phase error at ss (60.4 ps) and the step response at tt (21.4 %). The
+co-simulation wrapper used to let an unknown into the register that holds the pump and detector off
+for the first cycles, which gave one spurious cycle of enable before the loop closed (design review
+W-5). With that mended, the pump and the detector are enabled together at the close, as the logic
+enables them, and the pump's enable transient moves vctrl by about 1.5 mV at the first detector edge
+(tt), which the loop takes out over about 15 cycles. The earlier figures of 5.1, 25.5 and 22.6 ps had
+rested on the spurious enable. Both misses are in `signoff/pending` with their attempts. The relock
+row is now met: the wake gear (a transmission gate across the half of R1 next to C1, and a gear output
+of the logic that holds the pump at trim 15 and the gate closed for 150 reference cycles after a wake)
+is built, and the relock model runs it with its measured share of R1 and the ring's measured start-up
+kick. The logic's flow rows have no bench yet, and the offset loop of design review W-4 is reviewed
+but not built. The planted faults (LMS residue paired a cycle early, C1 entered as 6 pF, the DTC's
+bit-7 switch copied from bit 6, and in the drawn DTC's configuration a unit drawn without its via)
+each fail their check. The verdict of the main configuration is SIGNOFF OPEN, and the drawn DTC's
+configuration ends SIGNOFF PASS.
 
 The reference spur is far below its limit because the ripple that the pump leaves on vctrl is a
 glitch of under 1 ns whose parts nearly cancel. Of the 12.03 mW, the ring takes 7.87 mW and the DTC
-2.67 mW, since its starve current runs all the time to keep the legs' bias still; the plan's budget
-for the DTC was 0.3 mW. The drawn DTC and its open cases are described in `doc/dtc_layout.rst`, the
-spur bench in `doc/spur.rst` and the power bench in `doc/power.rst`.
+2.67 mW (power bench of the run of 084b94e), since its starve current runs all the time to keep the
+legs' bias still; the plan's budget for the DTC was 0.3 mW. The drawn DTC and its open cases are
+described in `doc/dtc_layout.rst`, the spur bench in `doc/spur.rst` and the power bench in
+`doc/power.rst`.
 
-The run took 3,000 s (50.0 minutes; spec check 2,379 s, planted faults 592 s, the drawn DTC's
-configuration 576 s beside them). That is over CI's 45-minute aim on this machine, and CI has since
-grown slower and has failed twice on another machine by a time-out (`doc/failures.rst`): first with
-every run started at once, which filled the machine's memory, and then with a model sample past 60
-minutes in a run that is bound by the machine's CPU. `make check` now lets signoff start 12 runs at
-once, keeps the command benches' ngspice runs to 12 slots with the loop and power benches first
-(`cadfrac/slots.py`), and keeps the result of every block deck by the content of what it simulates
-(`cadfrac/deck_cache.py`), so that the DTC's span scan runs once a corner for the model, dtc, loop and
-power benches, and the planted faults rerun only the decks that their patch reaches (faults 305 s
-against 1,434 s). The configuration keeps `patience = 2`, a 60-minute time-out for the loop and model
-benches: in the last CI run here the loop bench at ff took 50.2 minutes, and in an earlier one the
-model bench at ff 46.5 minutes, two to three times their own time, so a slower machine may still pass
-that time-out; the margin is open with the CPU time. `.ci/run` on a clean clone of 1d6b3a6 with an
-empty HOME passed (exit 0) in 5,524 s (92.1 minutes; spec check 5,204 s, planted faults 268 s, 3 of 3
-caught; the drawn DTC's configuration SIGNOFF PASS in 736 s beside them), with 29 of 33 items met and
-the four misses in `signoff/pending`. The figures of that run are those of the table above within the
-last digit (loop 5.05, 25.49 and 22.62 ps p-p; model error 9.4, 5.4 and 7.2 %; power 12.03 mW; DTC
-span 2.108, 2.327 and 1.781 ns). A process monitor counted 665 CPU-minutes for the whole run (722 in
-the run before, of 61dccc1); the detector deck's KLU solver took it from 3.7 to 2.5 CPU-minutes a
-run on average. CI is far over its 45-minute aim: the spec check alone needs over 600 CPU-minutes of this
-machine, of which the loop bench takes a third and the model bench another third, and cutting that
-is open. Attempts to shorten the loop bench's transistor run (a looser step limit, device bypass)
-moved its figures and were not kept (`doc/failures.rst`, and the transistor run in `doc/loop.rst`).
+Benches share no results and keep no cache, and the project runs no scheduler of its own: `make
+check` runs `signoff run` on the main configuration with 9 jobs, so that the loop's three runs start
+first and each planted fault gets three, and on the drawn DTC's with 2 beside it, each under
+`/usr/bin/time`, and `.ci/run` prints each configuration's wall time and core-minutes. The command
+benches other than the loop and power benches run under `nice`. In the run above `make check` took
+51.9 minutes and 380.9 core-minutes on a quiet 8-core machine (the main configuration 51.2 minutes and
+369.0 core-minutes, of which the spec check took 2,686 s and the planted faults 385 s, 3 of 3 caught;
+the drawn DTC's 10.8 minutes and 11.0 core-minutes). That is over CI's budget of 40 minutes and 300
+core-minutes, and further from its aim of 30 and 240. What stands between: the loop bench (its ff run
+took 2,470 s of wall time, and its transistor run closes six cycles late because closing earlier with a
+vctrl preset failed), the model bench at three corners, again for the C1 fault, and with its three
+mismatch samples (each runs the detector, the span scan and the DTC curve decks in full), and signoff
+starting runs in the order of the rows, so that the block benches wait behind the loop and model runs
+on a machine that is busy throughout. The cuts made so far (the model's tuning of only the bands that
+calibration picks, a sensitivity run of 13 kicks, the dtc bench at the widest trim alone, the mmd
+bench in two decks, the cp bench at the trims its rows read, a shorter settling run) and the ones tried
+and not kept are in `doc/failures.rst`. The whole CI's own last step, the time summary of `make check`,
+failed to parse its label in that run (exit 1); it was mended afterwards in `cadfrac/cpu_time.py`, and
+its figures above were read from the run's files with the mended script.
 
 A reading of the blocks at temperatures and supplies between the sign-off corners (design review,
 cases V-1 to V-4) found that the DTC's span and the PFD's window follow the constant-gm current,
 which moves 1.6 times from -40 to 125 C, that the pump's offset grows when cold, and that the ring's
 top band does not start at ss, -40 C and 1.71 V. These are open.
 
-The whole PLL on transistors at ss (`make loop CORNER=ss`, 2.5 us with a 1 ns step at 0.88 us, 43
-minutes, run on the loop bench's code before the model's cheaper decks were merged) locked, with 65.2
-ps p-p over the last 40 cycles, a mean of -61.1 ps and a worst cycle of -97.4 ps. Its judged window
-ends 1.6 us after the step, and the cause of its mean offset has not been looked into yet. The failures met on the way, and the reasons for each miss, are in
-`doc/failures.rst`, and attempts at missed rows are in `doc/attempts/`.
+The whole PLL on transistors at ss (`make loop CORNER=ss`) now starts aligned as the loop bench does,
+with no step, and runs 200 reference cycles after closing; it has not been run since that change. Its
+last run, from 6.1 ns off with a 1 ns step, locked with 65.2 ps p-p over its last 40 cycles, which the
+linear model puts at 52.7 ps from the step's own tail. The failures met on the way, and the reasons for
+each miss, are in `doc/failures.rst`, and attempts at missed rows are in `doc/attempts/`.
 
-The tuning curves at tt come from the vco bench of the CI run above, the phase noise by source from
-the model bench's fitted parameters at tt of the same run (an estimate, at channel 13.37), and the
+The tuning curves at tt come from the vco bench of the CI run of 084b94e, the phase noise by source
+from the model bench's fitted parameters at tt of the same run (25 kicks of the sensitivity run) (an estimate, at channel 13.37), and the
 lock transient from the whole transistor run at ss. `cadfrac/plot_tuning.py`,
 `cadfrac/model/plot_phase_noise.py` and `cadfrac/plot_lock.py` drew them, and each picture names its
 run:
