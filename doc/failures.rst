@@ -1037,6 +1037,10 @@ The deck cache and the run slots taken out
    at once and each planted fault gets three, which lets the C1 fault run the model bench at its three
    corners side by side. The command benches other than the loop's and the power bench's run under
    ``nice`` so that those two chains keep their cores.
+   The first CI run without the cache (d5dcd5b, a clean clone with an empty HOME, quiet 8-core
+   machine) took 51.9 minutes and 380.9 core-minutes for ``make check``, against 40 and 300. The loop
+   bench at ff took 2,470 s and the model runs 817 to 1,866 s of wall time each; the planted faults took
+   385 s after the rows. The budget is not met yet.
 
 The model tuned every band
    The model bench took a tuning curve in all eight bands, where its channels use three at each corner.
