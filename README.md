@@ -1,14 +1,16 @@
 # cadfrac
 
 cadfrac is a fractional-N clock PLL for the fabric of a network-on-chip die, in SKY130 at 1.8 V. It
-makes 600 to 800 MHz from a 50 MHz reference, over -40 to 125 C. A four-stage differential ring of
-dual-delay-path cells, with a 3-bit MIM band bank, is locked by a charge-pump loop of about 2 MHz
-bandwidth. The divider alternates between N and N+1 under a first-order accumulator, and an 8-bit
-DTC delays the reference by the accumulator's residue, so the detector sees almost none of the
-fractional ramp. The logic calibrates the loop by itself: it searches the band, presets the control
-voltage, trims the pump for the measured Kvco, sets the DTC's span and gain, and keeps the gain right
-with sign-data LMS. A standby keeps every code, so a wake needs no new search. Every circuit is
-hand-written SPICE on the kit's devices, and the logic is SystemVerilog.
+makes 600 to 800 MHz from a 50 MHz reference at the sign-off corners. Between them the DTC's span
+follows the bias current, and at ff and 125 C, and at ss, -40 C and 1.71 V, calibration fails, which
+is open. A four-stage differential ring of dual-delay-path cells, with a 3-bit MIM band bank, is
+locked by a charge-pump loop of about 2 MHz bandwidth. The divider alternates between N and N+1
+under a first-order accumulator, and an 8-bit DTC delays the reference by the accumulator's residue,
+so the detector sees almost none of the fractional ramp. The logic calibrates the loop by itself:
+it searches the band, presets the control voltage, trims the pump for the measured Kvco, sets the
+DTC's span and gain, and keeps the gain right with sign-data LMS. A standby keeps every code, so a
+wake needs no new search. Every circuit is hand-written SPICE on the kit's devices, and the logic is
+SystemVerilog.
 
 Every block exists in transistors, and the loop model is fitted to them at each corner. The DTC, whose
 capacitance sets the fractional spurs, is drawn (`layout/dtc.py`) and passes its own configuration on
@@ -33,7 +35,7 @@ ref_in -> refbuf -> ref_clk -+-> dtc -> ref_dtc -> pfd -> up/dn -> cp -> vctrl -
 | cp | spice/cp.spice | cascoded current-steering pump, dummy held at vctrl by a unity-gain buffer, replica loop for matching, 4-bit trim, tristate, preset switches |
 | loop_filter | spice/loop_filter.spice | R1 11.5 kohm in two halves, C1 60 pF, C2 2.4 pF of res_high_po and cap_mim_m3_1, and the wake gear's transmission gate across the half next to C1 |
 | vco | spice/vco.spice | four dual-delay-path cells with degenerated vctrl loads, thermometer-decoded 3-bit MIM band bank, PMOS header |
-| divbuf, outbuf | spice/divbuf.spice, spice/outbuf.spice | differential-to-CMOS buffers; outbuf's enable is retimed by its own clock |
+| divbuf, outbuf | spice/divbuf.spice, spice/outbuf.spice | differential-to-CMOS buffers; outbuf's enable is retimed by its own clock; clk_out is designed for 50 fF and a kit buf_8, so a larger clock load needs its own root buffer |
 | mmd | spice/mmd.spice | four TSPC 2/3 cells with range extension, and a register that loads the whole word or none of it |
 | bias | spice/bias.spice | constant-gm generator with start-up, 32-tap preset ladder |
 | logic | rtl/*.sv | sequencer (band search, preset tap, pump trim, DTC span and gain), accumulator, LMS, lock detector, standby controller with the wake gear, reset synchroniser, APB register block |
@@ -133,9 +135,15 @@ failed to parse its label in that run (exit 1); it was mended afterwards in `cad
 its figures above were read from the run's files with the mended script.
 
 A reading of the blocks at temperatures and supplies between the sign-off corners (design review,
-cases V-1 to V-4) found that the DTC's span and the PFD's window follow the constant-gm current,
-which moves 1.6 times from -40 to 125 C, that the pump's offset grows when cold, and that the ring's
-top band does not start at ss, -40 C and 1.71 V. These are open.
+cases V-1 to V-4, short runs of the project's benches and decks on the schematic) found that the
+DTC's span and the PFD's window follow the constant-gm current, which moves 1.6 times from -40 to
+125 C, that the pump's offset grows when cold, and that the ring's top band does not start at ss,
+-40 C and 1.71 V. The span trim does not cover the DTC's move, so the PLL does not lock at ff and
+125 C, nor at ss, -40 C and 1.71 V. At ff and 125 C the widest span is 0.934 ns at 1.71 V and
+0.989 ns at 1.89 V (dtc bench with `--at temp=125`, run on commit 7c60abb), so Tvco / LSB is above
+255 on every channel. At ss, -40 C and 1.71 V the narrowest span is 2.848 ns, an LSB of at least
+11.2 ps, so Tvco / LSB is below 200 on every channel. Calibration stops there with cal_fail and
+every enable low. These are open.
 
 The whole PLL on transistors at ss (`make loop CORNER=ss`) now starts aligned as the loop bench does,
 with no step, and runs 200 reference cycles after closing; it has not been run since that change. Its
