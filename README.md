@@ -141,8 +141,8 @@ DTC's span and the PFD's window follow the constant-gm current, which moves 1.6 
 -40 C and 1.71 V. The span trim does not cover the DTC's move, so the PLL does not lock at ff and
 125 C, nor at ss, -40 C and 1.71 V. At ff and 125 C the widest span is 0.934 ns at 1.71 V and
 0.989 ns at 1.89 V (dtc bench with `--at temp=125`, run on commit 7c60abb), so Tvco / LSB is above
-255 on every channel. At ss, -40 C and 1.71 V the narrowest span is 2.848 ns, an LSB of at least
-11.2 ps, so Tvco / LSB is below 200 on every channel. Calibration stops there with cal_fail and
+255 on every channel. At ss, -40 C and 1.71 V the narrowest span is 2.848 ns, so the LSB is at least
+11.17 ps and Tvco / LSB is below 200 on every channel. Calibration stops there with cal_fail and
 every enable low. These are open.
 
 The whole PLL on transistors at ss (`make loop CORNER=ss`) now starts aligned as the loop bench does,
