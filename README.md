@@ -1,16 +1,17 @@
 # cadfrac
 
 cadfrac is a fractional-N clock PLL for the fabric of a network-on-chip die, in SKY130 at 1.8 V. It
-makes 600 to 800 MHz from a 50 MHz reference at the sign-off corners. Between them the DTC's span
-follows the bias current, and at ff and 125 C, and at ss, -40 C and 1.71 V, calibration fails, which
-is open. A four-stage differential ring of dual-delay-path cells, with a 3-bit MIM band bank, is
-locked by a charge-pump loop of about 2 MHz bandwidth. The divider alternates between N and N+1
-under a first-order accumulator, and an 8-bit DTC delays the reference by the accumulator's residue,
-so the detector sees almost none of the fractional ramp. The logic calibrates the loop by itself:
-it searches the band, presets the control voltage, trims the pump for the measured Kvco, sets the
-DTC's span and gain, and keeps the gain right with sign-data LMS. A standby keeps every code, so a
-wake needs no new search. Every circuit is hand-written SPICE on the kit's devices, and the logic is
-SystemVerilog.
+makes 600 to 800 MHz from a 50 MHz reference at the sign-off corners. Away from them the DTC's span
+follows the bias current, and calibration fails on part of the band at both ends of the temperature
+range even on typical silicon (at 1.8 V below 638 MHz at 125 C and above 709 MHz at -40 C), and on
+every channel at ff and 125 C and at ss, -40 C and 1.71 V. That is open. A four-stage differential
+ring of dual-delay-path cells, with a 3-bit MIM band bank, is locked by a charge-pump loop of about
+2 MHz bandwidth. The divider alternates between N and N+1 under a first-order accumulator, and an
+8-bit DTC delays the reference by the accumulator's residue, so the detector sees almost none of the
+fractional ramp. The logic calibrates the loop by itself: it searches the band, presets the control
+voltage, trims the pump for the measured Kvco, sets the DTC's span and gain, and keeps the gain right
+with sign-data LMS. A standby keeps every code, so a wake needs no new search. Every circuit is
+hand-written SPICE on the kit's devices, and the logic is SystemVerilog.
 
 Every block exists in transistors, and the loop model is fitted to them at each corner. The DTC, whose
 capacitance sets the fractional spurs, is drawn (`layout/dtc.py`) and passes its own configuration on
@@ -142,8 +143,10 @@ DTC's span and the PFD's window follow the constant-gm current, which moves 1.6 
 125 C, nor at ss, -40 C and 1.71 V. At ff and 125 C the widest span is 0.934 ns at 1.71 V and
 0.989 ns at 1.89 V (dtc bench with `--at temp=125`, run on commit 7c60abb), so Tvco / LSB is above
 255 on every channel. At ss, -40 C and 1.71 V the narrowest span is 2.848 ns, so the LSB is at least
-11.17 ps and Tvco / LSB is below 200 on every channel. Calibration stops there with cal_fail and
-every enable low. These are open.
+11.17 ps and Tvco / LSB is below 200 on every channel. At tt and 1.8 V it does not lock below 638 MHz
+at 125 C, where the span (1.5675 ns) is shorter than the period, nor above 709 MHz at -40 C, where the
+sequencer refuses G below 200 (design review V-1 and V-5). Calibration stops in each of these with
+cal_fail and every enable low. These are open.
 
 The whole PLL on transistors at ss (`make loop CORNER=ss`) now starts aligned as the loop bench does,
 with no step, and runs 200 reference cycles after closing; it has not been run since that change. Its
