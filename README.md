@@ -136,7 +136,7 @@ failed to parse its label in that run (exit 1); it was mended afterwards in `cad
 its figures above were read from the run's files with the mended script.
 
 A reading of the blocks at temperatures and supplies between the sign-off corners (design review,
-cases V-1 to V-4, short runs of the project's benches and decks on the schematic) found that the
+cases V-1 to V-5, short runs of the project's benches and decks on the schematic) found that the
 DTC's span and the PFD's window follow the constant-gm current, which moves 1.6 times from -40 to
 125 C, that the pump's offset grows when cold, and that the ring's top band does not start at ss,
 -40 C and 1.71 V. The span trim does not cover the DTC's move, so the PLL does not lock at ff and
@@ -144,9 +144,9 @@ DTC's span and the PFD's window follow the constant-gm current, which moves 1.6 
 0.989 ns at 1.89 V (dtc bench with `--at temp=125`, run on commit 7c60abb), so Tvco / LSB is above
 255 on every channel. At ss, -40 C and 1.71 V the narrowest span is 2.848 ns, so the LSB is at least
 11.17 ps and Tvco / LSB is below 200 on every channel. At tt and 1.8 V it does not lock below 638 MHz
-at 125 C, where the span (1.5675 ns) is shorter than the period, nor above 709 MHz at -40 C, where the
-sequencer refuses G below 200 (design review V-1 and V-5). Calibration stops in each of these with
-cal_fail and every enable low. These are open.
+at 125 C, where the widest span (1.5675 ns) is shorter than the period, nor above 709 MHz at -40 C,
+where the sequencer refuses G below 200 (design review V-1 and V-5). Calibration stops in each of
+these with cal_fail and every enable low. These are open.
 
 The whole PLL on transistors at ss (`make loop CORNER=ss`) now starts aligned as the loop bench does,
 with no step, and runs 200 reference cycles after closing; it has not been run since that change. Its
